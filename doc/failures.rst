@@ -1,0 +1,121 @@
+===============================
+Digwake design failures
+===============================
+
+Each entry gives what failed in simulation, the cause that was found, and the
+fix that was taken. Entries are in the order they were met.
+
+1. Wake-up counter miscounted
+=============================
+
+Failure
+   The first gate used a three-bit binary counter on the rising edge of
+   CLKR. In the macro, transistor-level runs counted 3 to 6 and never
+   released CLK.
+
+Cause
+   With every register on the same edge, each register samples data that
+   another register launched on that edge, so the hold margin is one
+   clock-to-output delay. The solver stepped 0.4 to 0.8 ns across the clock
+   edge and resolved that race wrongly. A run with a 20 ps step counted
+   correctly but took six minutes for 10 us.
+
+Fix
+   The count is a thermometer chain whose stages alternate between rising
+   and falling edges, so every register samples data launched half a period
+   earlier.
+
+2. Gate registers corrupted in the macro
+========================================
+
+Failure
+   In the whole macro at 85 C the chain lost its ones, the release toggled,
+   and the gate drew 20 to 90 uA during CLKR high phases, which raised the
+   active current by up to 28 uA. The gate alone, driven by an ideal clock,
+   drew 0.5 nA.
+
+Cause
+   The solver stepped about 7 ns across the CLKR edge that the shifter
+   makes, so the registers' internal transfers were not resolved. Ideal
+   sources place breakpoints at their corners and hid the problem.
+
+Fix
+   Every simulation runs with trtol=1, which brings the step at the edge to
+   about 50 ps.
+
+3. DAC steps wrong at the large carries
+=======================================
+
+Failure
+   Stepping FREQ in one transient gave steps of -2.5 to +2.2% at the
+   carries, where the DC current steps were 0.5 to 0.9%.
+
+Cause
+   Two things. Trapezoidal integration made the nA branch currents ring by
+   up to 9%. A group that was switched off let its drain node float to
+   VDD, and switching it on kicked the shared gate line, which recovered
+   over about 20 us.
+
+Fix
+   Gear integration for every simulation. Each group is steered between
+   IOSC and a dump diode that copies the ring's input device, so an idle
+   group's drain sits near IOSC. After a code change IOSC now settles in
+   under 4 us.
+
+4. Replica current moved the rail
+=================================
+
+Failure
+   The CTAT replica returns about 0.21 uA into VTAP. With VTAP tapped from
+   the feedback divider, that current pulled VRAIL down by 170 mV and made
+   the rail follow the PTAT current.
+
+Cause
+   Any current injected below the feedback tap changes the current in the
+   upper leg, so the loop holds the tap but not the rail.
+
+Fix
+   VTAP comes from a second res_high_po string of its own on VRAIL. The
+   replica current now moves VTAP only, which the CTAT bias already allows
+   for.
+
+5. Temperature slope out of the TRIM range
+==========================================
+
+Failure
+   With 1.24 uA of PTAT and 0.88 uA of CTAT current the macro's frequency
+   fell 4.6% from -40 to 85 C at TRIM 16, and still 1.9% at TRIM 0.
+
+Cause
+   The ring alone falls by about 1870 ppm/K at fixed current, more than the
+   plan's split allowed for, so the sum needs a larger PTAT share.
+
+Fix
+   The PTAT output was doubled to 12 units and VTAP lowered from 0.31 V to
+   0.23 V, which cuts the CTAT overdrive and with it the CTAT share.
+
+6. Power-on reset released early or never
+=========================================
+
+Failure
+   The first power-on reset released at 0.80 V on a 1 ms ramp at tt, never
+   at ss and -40 C, and drew 134 nA at ff_hot.
+
+Cause
+   Its comparator had no nA-level reference for its pull-up.
+
+Fix
+   Two diode stacks of different temperature slope are compared, and both
+   are cut once PORB is released. The reset now draws 5 nA at ff_hot and
+   releases correctly at tt. The spread of its threshold over corners and
+   its re-arm at -40 C are still open.
+
+7. Long narrow nfet has no model at ss
+======================================
+
+Failure
+   An nfet_01v8 of W=0.42 and L=20 gave a singular matrix at the ss corner
+   even at 0 V.
+
+Fix
+   Long narrow devices use L=8 and are stacked where more length is needed.

@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------------
+# trim_test.tcl: the trim search against oscillator models with known codes
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. scripts trim.tcl]
+
+# Oscillator model: frequency proportional to base + FREQ, with an end-to-end
+# slope that is linear in TRIM and zero at zero_trim.
+proc model_point {scale zero_trim slope_per_code temp vdd trim_code freq_code} {
+    set slope [expr {$slope_per_code * ($trim_code - $zero_trim)}]
+    set hz [expr {$scale * (115 + $freq_code) * (1 + $slope * ($temp - 27) / 125.0)}]
+    set hz [expr {$hz * (1 + 0.002 * ($vdd - 1.8))}]
+    return [dict create hz $hz idd 7e-6]
+}
+
+test::case "search finds the zero-slope TRIM, slope falling with TRIM" {
+    set cache [dict create]
+    set model [list model_point [expr {1e6 / 147.0}] 21.3 -0.004]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $trim_code 21 TRIM
+    test::equal $freq_code 32 FREQ
+}
+
+test::case "search finds the zero-slope TRIM, slope rising with TRIM" {
+    set cache [dict create]
+    set model [list model_point [expr {1e6 / 147.0}] 6.8 0.003]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $trim_code 7 TRIM
+}
+
+test::case "search finds FREQ for a slow part" {
+    set cache [dict create]
+    # 0.85 MHz at code 32: 1 MHz needs 115 + F = 147 / 0.85, so F = 57.9
+    set model [list model_point [expr {0.85e6 / 147.0}] 16 -0.004]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $freq_code 58 FREQ
+}
+
+test::case "search finds FREQ for a fast part" {
+    set cache [dict create]
+    # 1.12 MHz at code 32: F = 147 / 1.12 - 115 = 16.25
+    set model [list model_point [expr {1.12e6 / 147.0}] 16 -0.004]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $freq_code 16 FREQ
+}
+
+test::case "an out-of-range part ends at the code limit" {
+    set cache [dict create]
+    set model [list model_point [expr {0.6e6 / 147.0}] 40 -0.004]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $trim_code 31 TRIM
+    test::equal $freq_code 63 FREQ
+}
+
+test::case "search costs at most twelve runs" {
+    set cache [dict create]
+    set model [list model_point [expr {0.93e6 / 147.0}] 11.6 -0.004]
+    trim::search cache $model
+    if {[dict size $cache] > 12} {
+        error "[dict size $cache] runs"
+    }
+}
+
+test::case "a TRIM with no effect fails" {
+    set cache [dict create]
+    set model [list model_point [expr {1e6 / 147.0}] 16 0.0]
+    test::fails "*same slope*" {trim::search cache $model}
+}
+
+test::case "a FREQ that lowers frequency fails" {
+    set cache [dict create]
+    proc backwards {temp vdd trim_code freq_code} {
+        return [dict create hz [expr {1e6 * (1.5 - $freq_code / 64.0) * (1 + 0.001 * ($trim_code - 16) * ($temp - 27))}] idd 0]
+    }
+    test::fails "*does not rise*" {trim::search cache backwards}
+}
+
+test::case "sweep reports drift and supply against the right references" {
+    set cache [dict create]
+    set model [list model_point [expr {1e6 / 147.0}] 10 0.01]
+    set figures [trim::sweep cache $model 16 32]
+    # slope 0.06 end to end: f(-40) is 0.06 * 67 / 125 below f(27)
+    test::near [lindex [dict get $figures drift_pct] 0] [expr {-100 * 0.06 * 67 / 125.0}] 1e-9 "drift at -40 C"
+    test::near [lindex [dict get $figures drift_pct] end] [expr {100 * 0.06 * 58 / 125.0}] 1e-9 "drift at 85 C"
+    test::near [lindex [dict get $figures supply_pct] 0] -0.036 1e-3 "supply at 1.62 V"
+    test::near [lindex [dict get $figures supply_pct] 1] 0.036 1e-3 "supply at 1.98 V"
+    test::near [dict get $figures active_ua] 7.0 1e-9 "active current"
+    test::near [dict get $figures freq_mhz] 1.0 1e-9 "frequency"
+}
