@@ -16,7 +16,7 @@ SIGNOFF   := signoff/digwake.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist gate check trim wake signoff clean
+.PHONY: all build netlist gate check trim wake sweeps signoff clean
 
 all: build
 
@@ -54,6 +54,15 @@ trim: build
 
 wake: build
 	signoff sim $(SIGNOFF) wakeup --corner tt
+
+# Block and study benches at the three corners, one after another
+SWEEPS  := ring ctat regulator_line shifter startup
+CORNERS := tt ss_cold ff_hot
+
+sweeps: build
+	@for bench in $(SWEEPS); do for corner in $(CORNERS); do \
+	    signoff sim $(SIGNOFF) $$bench --corner $$corner --samples 0 || exit 1; \
+	done; done
 
 signoff: build
 	@for config in $(CONFIGS); do \

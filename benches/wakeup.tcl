@@ -4,14 +4,15 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim.tcl]
+source [file join $root scripts figures.tcl]
 
 # ---------------------------------------------------------------- timing
 # Supply ramp from zero, then three wake-ups: the first after the ramp, the
 # second 2 us after a disable (about 1 us after RUN falls), the third after
 # a sleep longer than the rail divider's time constant.
 set ramp       5e-6
-set awake      20e-6
-set enables    {7e-6 29e-6 79e-6}
+set awake      16e-6
+set enables    {7e-6 25e-6 71e-6}
 set forced_enable 7e-6
 set tail       4e-6
 set runt_width 0.3e-6
@@ -72,39 +73,6 @@ proc write_wake_deck {path trim_code freq_code ramp en_source forced} {
     close $handle
 }
 
-# ---------------------------------------------------------------- figures
-proc wake_figures {table vdd enables runt_width} {
-    set times [measure::column $table time]
-    set clock [measure::column $table v(clk)]
-    set enable [measure::column $table v(en)]
-    set half [expr {$vdd / 2.0}]
-
-    set figures [dict create wake_us {} duty_pct {} runts 0]
-    set en_rises [measure::crossings $times $enable $half rise]
-    if {[llength $en_rises] != [llength $enables]} {
-        error "EN rose [llength $en_rises] times, [llength $enables] expected"
-    }
-    set clock_rises [measure::crossings $times $clock $half rise]
-    foreach start $en_rises {
-        set first [lindex [measure::after $clock_rises $start] 0]
-        if {$first eq ""} {
-            error "no released edge after EN at $start s"
-        }
-        dict lappend figures wake_us [expr {($first - $start) * 1e6}]
-        dict lappend figures duty_pct {*}[measure::duty_cycles $times $clock $half $first 5]
-    }
-
-    set pulses [measure::pulses $times $clock [expr {0.1 * $vdd}] 0 [lindex $times end]]
-    set runts [llength [measure::runts $pulses [expr {0.9 * $vdd}] $runt_width]]
-    foreach pulse $pulses {
-        if {[lindex $pulse 0] < [lindex $en_rises 0]} {
-            incr runts
-        }
-    }
-    dict set figures runts $runts
-    return $figures
-}
-
 proc run_wake {deck log stop folder} {
     set session [spice::start $deck $log]
     spice::command session "option temp=$::env(SIGNOFF_TEMP)"
@@ -137,15 +105,15 @@ proc main {} {
     set deck [file join $folder wake.sp]
     write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $enables $awake] 0
     set stop [expr {[lindex $enables end] + $awake + $tail}]
-    set clean [wake_figures [run_wake $deck [file join $folder ngspice_wake.log] $stop $folder] \
-        $vdd $enables $runt_width]
+    set clean [figures::wake [run_wake $deck [file join $folder ngspice_wake.log] $stop $folder] \
+        $vdd [llength $enables] $runt_width 5]
 
     # one wake-up with the registers and shifter latch starting at 1
     set deck [file join $folder wake_forced.sp]
     write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl [list $forced_enable] $awake] 1
     set stop [expr {$forced_enable + $awake + $tail}]
-    set forced [wake_figures [run_wake $deck [file join $folder ngspice_forced.log] $stop $folder] \
-        $vdd [list $forced_enable] $runt_width]
+    set forced [figures::wake [run_wake $deck [file join $folder ngspice_forced.log] $stop $folder] \
+        $vdd 1 $runt_width 5]
 
     puts "trim_code = $trim_code"
     puts "freq_code = $freq_code"

@@ -43,6 +43,22 @@ Fix
    Every simulation runs with trtol=1, which brings the step at the edge to
    about 50 ps.
 
+Failure, again
+   With trtol=1 the wake-up bench at tt still showed the release register
+   and chain stages flipping while CLKR stood still, one to three times in
+   each wake-up, which cut released pulses short.
+
+Cause
+   The flips went away with a tighter relative tolerance and not with a
+   smaller step: a maximum step of 5 ns still gave three flips, while
+   reltol=1e-4 gave none. The solver's convergence tolerance at the default
+   of 1e-3 is loose enough for the kit registers' weakly held storage
+   nodes to be settled in their other state.
+
+Fix
+   reltol=1e-4 for every simulation. The 103 us wake-up transient then ran
+   with no flip, and took 4.9 minutes against 3.0.
+
 3. DAC steps wrong at the large carries
 =======================================
 

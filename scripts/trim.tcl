@@ -9,8 +9,8 @@ namespace eval trim {
     # run timing, seconds
     variable ramp      2e-6
     variable en_delay  0.5e-6
-    variable settle    10e-6
-    variable periods   5
+    variable settle    8e-6
+    variable periods   4
     variable max_step  20e-9
 
     # code ranges and the trim point
@@ -60,7 +60,7 @@ proc trim::run {session_name folder temp vdd trim_code freq_code} {
     upvar 1 $session_name session
 
     set start [expr {$ramp + $en_delay + $settle}]
-    set stop  [expr {$start + ($periods + 1.5) * 1.6e-6}]
+    set stop  [expr {$start + ($periods + 1.2) * 1.3e-6}]
     spice::command session "alterparam vdd=$vdd"
     spice::command session "alterparam trim=$trim_code"
     spice::command session "alterparam freq=$freq_code"

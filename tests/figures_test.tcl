@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# figures_test.tcl: wake-up and settling figures on made-up waveforms
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. scripts figures.tcl]
+
+# Table with EN rising at en_time and CLK a 1 MHz, 40% wave from clk_start,
+# plus optional extra pulses {start width height}.
+proc wake_table {en_time clk_start extra} {
+    set times {}
+    set en {}
+    set clk {}
+    for {set index 0} {$index <= 20000} {incr index} {
+        set time [expr {$index * 1e-9}]
+        lappend times $time
+        lappend en [expr {$time >= $en_time ? 1.8 : 0.0}]
+        set level 0.0
+        if {$time >= $clk_start} {
+            set phase [expr {fmod($time - $clk_start, 1e-6)}]
+            if {$phase < 0.4e-6} {
+                set level 1.8
+            }
+        }
+        foreach pulse $extra {
+            lassign $pulse start width height
+            if {$time >= $start && $time < $start + $width} {
+                set level $height
+            }
+        }
+        lappend clk $level
+    }
+    return [dict create time $times v(clk) $clk v(en) $en]
+}
+
+test::case "wake time, duty and no runts on a clean release" {
+    set result [figures::wake [wake_table 2e-6 9.5e-6 {}] 1.8 1 0.3e-6 5]
+    test::near [lindex [dict get $result wake_us] 0] 7.5 0.002 wake_us
+    foreach duty [dict get $result duty_pct] {
+        test::near $duty 40.0 0.2 duty
+    }
+    test::equal [llength [dict get $result duty_pct]] 5 "duty count"
+    test::equal [dict get $result runts] 0 runts
+}
+
+test::case "a narrow pulse and a low pulse are runts" {
+    set extra {{5e-6 0.1e-6 1.8} {6e-6 0.4e-6 1.0}}
+    set result [figures::wake [wake_table 2e-6 9.5e-6 $extra] 1.8 1 0.3e-6 5]
+    test::equal [dict get $result runts] 2 runts
+}
+
+test::case "a whole pulse before EN is a runt" {
+    set result [figures::wake [wake_table 3e-6 9.5e-6 {{1e-6 0.5e-6 1.8}}] 1.8 1 0.3e-6 5]
+    test::equal [dict get $result runts] 1 runts
+}
+
+test::case "no released edge fails" {
+    test::fails "*no released edge*" {figures::wake [wake_table 2e-6 30e-6 {}] 1.8 1 0.3e-6 5}
+}
+
+test::case "a missing EN rise fails" {
+    test::fails "*EN rose 1 times, 2 expected*" {figures::wake [wake_table 2e-6 9.5e-6 {}] 1.8 2 0.3e-6 5}
+}
+
+# Table with RUN rising at run_time and a current that settles from zero
+# with the given time constant to final.
+proc settle_table {run_time tau final} {
+    set times {}
+    set run {}
+    set current {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * 5e-9}]
+        lappend times $time
+        lappend run [expr {$time >= $run_time ? 1.8 : 0.0}]
+        lappend current [expr {$time < $run_time ? 0.0 : $final * (1 - exp(-($time - $run_time) / $tau))}]
+    }
+    return [dict create time $times v(run) $run i(x) $current]
+}
+
+test::case "settling of a started chain" {
+    set table [settle_table 2e-6 0.5e-6 2e-6]
+    # 2% band about a final value that is itself 1 - exp(-36) of the target
+    test::near [figures::settle $table i(x) 1e-6 20e-6 0.5e-6 0.02 5e-6] [expr {-log(0.02) * 0.5}] 0.01 settle_us
+}
+
+test::case "a dead chain fails" {
+    set table [settle_table 2e-6 0.5e-6 1e-9]
+    test::fails "*under the floor*" {figures::settle $table i(x) 1e-6 20e-6 0.5e-6 0.02 5e-6}
+}
+
+test::case "a RUN that never rises fails" {
+    set table [settle_table 30e-6 0.5e-6 2e-6]
+    test::fails "*RUN never rose*" {figures::settle $table i(x) 1e-6 20e-6 0.5e-6 0.02 5e-6}
+}
