@@ -59,8 +59,10 @@ proc trim::run {session_name folder temp vdd trim_code freq_code} {
     variable max_step
     upvar 1 $session_name session
 
+    # The window holds four periods down to 0.5 MHz, which the slow corner
+    # reaches at FREQ 32 during the TRIM search.
     set start [expr {$ramp + $en_delay + $settle}]
-    set stop  [expr {$start + ($periods + 1.2) * 1.3e-6}]
+    set stop  [expr {$start + ($periods + 1.2) * 1.9e-6}]
     spice::command session "alterparam vdd=$vdd"
     spice::command session "alterparam trim=$trim_code"
     spice::command session "alterparam freq=$freq_code"
