@@ -15,7 +15,7 @@ proc spice::start {deck log} {
     ::close [::open $log w]
     set channel [::open [list | ngspice -p $deck 2>> $log] r+]
     fconfigure $channel -buffering line -blocking 1
-    set session [dict create channel $channel log $log seen 0]
+    set session [dict create channel $channel log $log seen 0 deck $deck]
     spice::command session "set num_threads=1"
     return $session
 }
@@ -65,6 +65,13 @@ proc spice::value {session_name name} {
         }
     }
     error "ngspice printed no value for $name"
+}
+
+# A fresh session on the same deck, after ngspice has ended.
+proc spice::restart {session_name} {
+    upvar 1 $session_name session
+    spice::stop session
+    set session [spice::start [dict get $session deck] [dict get $session log].restart]
 }
 
 proc spice::stop {session_name} {

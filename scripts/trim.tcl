@@ -51,7 +51,7 @@ proc trim::write_deck {path header netlist root} {
 # ---------------------------------------------------------------- one run
 # Frequency of CLKR and mean supply current at one temperature, supply and
 # pair of codes, from a supply ramp.
-proc trim::run {session_name folder temp vdd trim_code freq_code} {
+proc trim::run_once {session_name folder temp vdd trim_code freq_code} {
     variable ramp
     variable en_delay
     variable settle
@@ -85,6 +85,21 @@ proc trim::run {session_name folder temp vdd trim_code freq_code} {
     set edges [measure::after [measure::crossings $times $clock $half rise] $start]
     set idd [expr {-[measure::average $times $supply [lindex $edges 0] [lindex $edges $periods]]}]
     return [dict create hz $hz idd $idd]
+}
+
+# ngspice 45 has been seen to exit during a transient late in a long session
+# of resets, where the same point runs cleanly in a fresh session. The point
+# is then run once more in a new session; a second failure stands.
+proc trim::run {session_name folder temp vdd trim_code freq_code} {
+    upvar 1 $session_name session
+    if {[catch {trim::run_once session $folder $temp $vdd $trim_code $freq_code} result]} {
+        if {![string match "ngspice ended*" $result]} {
+            error $result
+        }
+        spice::restart session
+        set result [trim::run_once session $folder $temp $vdd $trim_code $freq_code]
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------- search

@@ -29,26 +29,35 @@ Both codes are found once for each part at 1.8 V and then held.
           CLK
 ```
 
-## 2 Ports
+## 2 Results
 
-The macro has the following ports. EN and the codes are static VDD-level
-logic.
+The table gives every row of the specification as the sign-off run judged
+it. All figures come from the schematic netlists in ngspice (no layout has
+been extracted yet, and the real-number model is not built). They were made
+by `signoff run signoff/digwake.toml` inside `.ci/run` on a clean clone of
+this repository on 2026-12-23 (RESULTS_COMMIT). Each cell holds the figure
+nearest to, or farthest past, its limit at that corner. The mismatch column
+is the worst of the fixed-seed samples at tt.
 
-| Port      | Direction | Level               | Function                                       |
-|-----------|-----------|---------------------|------------------------------------------------|
-| VDD       | supply    | 1.62 to 1.98 V      | every block, and the rail through the pass device |
-| VSS       | ground    | 0 V                 |                                                |
-| VREF      | input     | 0.5 V               | regulator reference, present before EN         |
-| EN        | input     | VDD logic           | high runs the clock, low powers down           |
-| TRIM[4:0] | input     | VDD logic           | PTAT resistor segments                         |
-| FREQ[5:0] | input     | VDD logic           | frequency DAC                                  |
-| CLK       | output    | VDD logic           | released clock, low while powered down         |
+RESULTS_ROWS
 
-## 3 Results
+The trim bench found TRIM 21 and FREQ 54 at tt, where the frequency is
+1.0005 MHz at 27 C and 1.8 V. At the held codes the frequency moves by
+-1.60% at -40 C, -1.13% at -20 C, -0.57% at 0 C, +0.04% at 50 C, -0.43% at
+70 C and -1.12% at 85 C, and by at most 0.61% between 1.62 and 1.98 V. The
+curve is bowed, with its peak near 50 C. At ss_cold and ff_hot the codes end
+at the limits of their ranges (TRIM 31 and FREQ 63, TRIM 0 and FREQ 0), so
+the corners are not trimmed to 1 MHz yet. The pending list gives the
+figures and the reasons.
 
-RESULTS_TABLE
+The wake-up bench ramps the supply from zero and wakes the macro three
+times: after the ramp, 2 us after a disable (about 1 us after RUN falls), and
+after a 30 us sleep. A fourth run starts the gate's registers and the level
+shifter's latch at 1. Over the four wake-ups at tt the wake-up time was
+3.61 to 3.72 us, the duty cycle of the first five released periods 49.9 to
+51.3%, and no runt pulse occurred.
 
-## 4 Set-up
+## 3 Set-up
 
 The project needs ngspice, xschem, Yosys with read_slang, Tcl 8.6, GNU make,
 patch, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
@@ -68,6 +77,21 @@ The tests of the measurement and netlist code:
 `make trim` prints the codes and every frequency of the trim bench at
 typical, and `.ci/run` builds everything from source, runs the tests and
 runs `signoff run` on every configuration in signoff/.
+
+## 4 Ports
+
+The macro has the following ports. EN and the codes are static VDD-level
+logic.
+
+| Port      | Direction | Level               | Function                                       |
+|-----------|-----------|---------------------|------------------------------------------------|
+| VDD       | supply    | 1.62 to 1.98 V      | every block, and the rail through the pass device |
+| VSS       | ground    | 0 V                 |                                                |
+| VREF      | input     | 0.5 V               | regulator reference, present before EN         |
+| EN        | input     | VDD logic           | high runs the clock, low powers down           |
+| TRIM[4:0] | input     | VDD logic           | PTAT resistor segments                         |
+| FREQ[5:0] | input     | VDD logic           | frequency DAC                                  |
+| CLK       | output    | VDD logic           | released clock, low while powered down         |
 
 ## 5 Files
 
@@ -91,7 +115,21 @@ not committed.
 
 ## 6 Run time
 
-RUN_TIME
+One whole-circuit transient of the trim bench (20.4 us of the macro with
+its drivers: 579 MOSFETs in the macro, 675 with the drivers and the clock
+load) took 94 s of CPU time at tt, in a single ngspice run of the trim
+bench's deck on 2026-12-23 while a sign-off run loaded every core. The
+solver tolerances that keep the gate's registers from flipping (Digwake
+design failures, section 2) cost about 1.6 times the run time of the
+defaults.
+
+The first whole run of `.ci/run` on 8 cores took 52 minutes 48 seconds of
+wall time and 6.0 hours of CPU time, measured by /usr/bin/time on
+2026-12-22. That is longer than the 30 minutes planned. The trim bench
+dominates: each of its eight runs (three corners and five mismatch samples)
+makes about 24 whole-circuit transients in one ngspice session, and the
+wake-up bench, which makes its own trim search before it wakes the macro,
+comes second. RUN_TIME_2
 
 ## 7 Open items
 
