@@ -93,8 +93,8 @@ the README gives, unless another run is named.
      - Trim searches in several benches overrun the 30 minute CI budget.
      - medium
      - Searches interpolate (at most 12 runs) and only the trim bench
-       sweeps temperature and supply. Not met: the sign-off run takes about
-       53 minutes on 8 cores, dominated by the trim bench.
+       sweeps temperature and supply. Not met: the sign-off run took 53 and
+       63 minutes on 8 cores, dominated by the trim bench.
      - timed runs of .ci/run, recorded in the README.
    * - R10
      - The gate's leakage and the bench drivers on the macro supply take

@@ -35,11 +35,41 @@ The table gives every row of the specification as the sign-off run judged
 it. All figures come from the schematic netlists in ngspice (no layout has
 been extracted yet, and the real-number model is not built). They were made
 by `signoff run signoff/digwake.toml` inside `.ci/run` on a clean clone of
-this repository on 2026-12-23 (RESULTS_COMMIT). Each cell holds the figure
-nearest to, or farthest past, its limit at that corner. The mismatch column
-is the worst of the fixed-seed samples at tt.
+this repository on 2026-12-23 (commit 7294435), unless marked. Each cell
+holds the figure nearest to, or farthest past, its limit at that corner.
 
-RESULTS_ROWS
+| Row                    | Limit               | tt      | ss_cold | ff_hot  | mismatch at tt | Status   |
+|------------------------|---------------------|---------|---------|---------|----------------|----------|
+| freq_trimmed           | 0.99 to 1.01 MHz    | 1.0005  | -       | -       | -              | met      |
+| freq_trimmed_corners   | 0.99 to 1.01 MHz    | 1.0005  | 0.8161  | 1.0745* | -              | pending  |
+| drift                  | -3 to +3 %          | -1.60   | -4.64   | -4.33*  | -2.65          | pending  |
+| drift_stretch          | -1 to +1 %          | -1.60   | -4.64   | -4.33*  | -              | stretch, missed |
+| supply                 | -3 to +3 %          | -0.61   | -0.78   | -0.12*  | -0.68          | see below |
+| dac_steps              | 0 to 1 %            | 0.89    | 0.86    | 1.19    | 0.91           | pending  |
+| dac_span_low           | at most -20 %       | -21.99  | -21.12  | -24.33  | -              | met      |
+| dac_span_high          | at least 20 %       | 21.60   | 20.17   | 24.33   | -              | met      |
+| wakeup                 | at most 10 us       | 3.72    | 6.44    | 3.53    | -              | met      |
+| duty                   | 40 to 60 %          | 51.32   | 49.72   | 53.61   | 51.97          | met      |
+| runts                  | 0                   | 0       | 0       | 0       | -              | met      |
+| active_current         | at most 12 uA       | 8.58    | -       | -       | -              | met      |
+| powerdown              | at most 250 nA      | -       | -       | 34.5    | -              | met      |
+| powerdown_stretch      | at most 50 nA       | -       | -       | 34.5    | -              | stretch, met |
+| regulator_phase_margin | at least 45 deg     | 56.1    | 56.8    | 66.2    | -              | met      |
+| ptat_startup           | at most 5 us        | 1.34    | 1.49    | 1.12    | -              | met      |
+| model_agreement        | -1.5 to +1.5 %      | -       | -       | -       | -              | not built |
+| gate_bench, gate_reset | 0                   | -       | -       | -       | -              | not built |
+| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | - | -   | -       | -              | not built |
+
+The figures marked * come from the trim bench at ff_hot in the first
+sign-off run on 2026-12-22 (commit 2df8a9d), whose trim search and sweep
+made the same frequencies. In the later run ngspice exited during one
+ff_hot transient late in the bench's session, so that run has no ff_hot
+trim figures. The same point ran cleanly in a fresh ngspice session, and the
+trim bench now reruns a point once in a new session when ngspice exits. The
+supply row is met at every corner in the figures above, but the sign-off run
+that includes this rerun has not been made. The mismatch column for supply,
+drift and duty gives the worst of five samples, and for dac_steps the worst
+of ten.
 
 The trim bench found TRIM 21 and FREQ 54 at tt, where the frequency is
 1.0005 MHz at 27 C and 1.8 V. At the held codes the frequency moves by
@@ -119,9 +149,9 @@ One whole-circuit transient of the trim bench (20.4 us of the macro with
 its drivers: 579 MOSFETs in the macro, 675 with the drivers and the clock
 load) took 94 s of CPU time at tt, in a single ngspice run of the trim
 bench's deck on 2026-12-23 while a sign-off run loaded every core. The
-solver tolerances that keep the gate's registers from flipping (Digwake
-design failures, section 2) cost about 1.6 times the run time of the
-defaults.
+relative tolerance of 1e-4 that keeps the gate's registers from flipping
+(Digwake design failures, section 2) made the 103 us wake-up transient at
+tt take 1.6 times as long as the default tolerance.
 
 The first whole run of `.ci/run` on 8 cores took 52 minutes 48 seconds of
 wall time and 6.0 hours of CPU time, measured by /usr/bin/time on
@@ -129,7 +159,12 @@ wall time and 6.0 hours of CPU time, measured by /usr/bin/time on
 dominates: each of its eight runs (three corners and five mismatch samples)
 makes about 24 whole-circuit transients in one ngspice session, and the
 wake-up bench, which makes its own trim search before it wakes the macro,
-comes second. RUN_TIME_2
+comes second.
+
+The second whole run, on 2026-12-23 (commit 7294435), took 1 hour 3
+minutes of wall time and 7.7 hours of CPU time, with a longer measuring
+window in the trim bench for the slow corner. Both runs stay inside the
+2 hour limit of CI, but not inside the planned 30 minutes.
 
 ## 7 Open items
 
