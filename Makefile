@@ -2,21 +2,21 @@
 # Makefile: build, trim and check the Digwake clock macro
 # ----------------------------------------------------------------------------
 
-ifndef PDK_ROOT
-$(error PDK_ROOT must point at the process kits)
-endif
-
 PDK       ?= sky130A
 XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELL_LIB  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+# kit files, checked before anything is built
+KIT_FILES := $(XSCHEMRC) $(CELL_LIB) $(CELL_SPICE)
+$(foreach file,$(KIT_FILES),$(if $(wildcard $(file)),,$(error kit file $(file) is missing: PDK_ROOT must point at the process kits)))
 LEAVES    := ptat ctat dac regulator ring shifter
 CONFIGS   := $(wildcard signoff/*.toml)
 SIGNOFF   := signoff/digwake.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist gate check trim wake sweeps signoff clean
+.PHONY: all build netlist gate check trim wake sweeps crossings seeds signoff clean
 
 all: build
 
@@ -25,12 +25,9 @@ build: netlist gate
 # ---------------------------------------------------------------- leaf netlists
 netlist: $(LEAVES:%=build/netlist/%.spice)
 
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
 	@mkdir -p build/netlist $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist $*.sch >/dev/null
-	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
-	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	tclsh scripts/netlist.tcl $< build/netlist $(XSCHEMRC)
 
 # ---------------------------------------------------------------- wake-up gate
 gate: build/gate/wake_gate.spice
@@ -53,7 +50,7 @@ trim: build
 	signoff sim $(SIGNOFF) trim --corner tt
 
 wake: build
-	signoff sim $(SIGNOFF) wakeup --corner tt
+	tclsh scripts/main_job.tcl
 
 # Block and study benches at the three corners, one after another
 SWEEPS  := ring ctat regulator_line shifter startup
@@ -63,6 +60,26 @@ sweeps: build
 	@for bench in $(SWEEPS); do for corner in $(CORNERS); do \
 	    signoff sim $(SIGNOFF) $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
+
+# Each block's shortest bench and the trim bench at the sign-off corners and
+# the crossings, recorded in doc/crossings.rst
+CROSSING_BENCHES := ring ctat regulator_line regulator_loop shifter startup dac trim
+CROSSING_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ss_rc_low,ff_rc_high
+
+crossings: build
+	@for bench in $(CROSSING_BENCHES); do \
+	    signoff sim studies/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0; \
+	done
+	tclsh scripts/record.tcl doc/crossings.rst "Digwake at the crossings" crossings $(CROSSING_BENCHES)
+
+# The trim bench at tt for 20 mismatch seeds that the sign-off does not use,
+# recorded in doc/fresh_seeds.rst, failures included
+SEED := 1001
+
+seeds: build
+	-signoff sim $(SIGNOFF) trim --corner tt --seed $(SEED) --samples 20
+	tclsh scripts/record.tcl --runs doc/fresh_seeds.rst "Digwake trimmed at 20 fresh seeds" \
+	    digwake trim trim_code freq_code freq_mhz drift_pct supply_pct start_check_pct
 
 signoff: build
 	@for config in $(CONFIGS); do \

@@ -1,33 +1,43 @@
 dac bench: frequency steps of the core at each binary carry
 * ----------------------------------------------------------------------------
-* dac.sp: DAC carries and span on the core
+* dac.sp: DAC carries and span on the core, fed by the macro's bias blocks
 * ----------------------------------------------------------------------------
-* The core runs from a 1.2 V rail and a 3.36 uA summing current, which stand
-* in for the regulator and the bias blocks. Codes step every 14 us; each
-* frequency is the mean of five periods after 6 us, because a switched group
-* kicks the DAC's gate line, which recovers with a time constant near 0.7 us.
+* The core takes ISUM from the macro's own ptat and ctat at TRIM 16 and runs
+* from the regulator's rail. Each code starts from the running operating
+* point, with the first ring node pulled low so that the ring starts at
+* once, and its frequency is the mean of four periods after 3 us.
 
 .include spice/core.spice
 
-* supplies
-vdd   vdd   0 pwl(0 0 2u {vdd})
-vdrv  vdrv  0 pwl(0 0 2u {vdd})
-vrail vrail 0 pwl(0 0 2u 1.2)
+.param freq = 32
+.param freq5 = {floor(freq/32)}
+.param freq4 = {floor(freq/16) - 2*floor(freq/32)}
+.param freq3 = {floor(freq/8)  - 2*floor(freq/16)}
+.param freq2 = {floor(freq/4)  - 2*floor(freq/8)}
+.param freq1 = {floor(freq/2)  - 2*floor(freq/4)}
+.param freq0 = {freq           - 2*floor(freq/2)}
 
-* bias
-isum  isum  0 pwl(0 0 3u 0 3.001u 3.36u)
+* ---------------------------------------------------------------- supplies
+vdd   vdd   0 {vdd}
+vdrv  vdrv  0 {vdd}
+vref_source vref_source 0 {vref}
+rref  vref_source vref 5k
 
-* run control and codes through kit buffers
-vrun  run_a  0 pwl(0 0 3u 0 3.001u {vdd})
-vrunb runb_a 0 pwl(0 0 2u {vdd} 3u {vdd} 3.001u 0)
-xbuf_run  run_a  0 0 vdrv vdrv run  sky130_fd_sc_hd__buf_2
-xbuf_runb runb_a 0 0 vdrv vdrv runb sky130_fd_sc_hd__buf_2
-vfreq5 freq5_a 0 pwl(0 0 152u 0 152.001u {vdd})
-vfreq4 freq4_a 0 pwl(0 0 124u 0 124.001u {vdd} 152u {vdd} 152.001u 0 166u 0 166.001u {vdd})
-vfreq3 freq3_a 0 pwl(0 0 96u 0 96.001u {vdd} 124u {vdd} 124.001u 0 138u 0 138.001u {vdd} 152u {vdd} 152.001u 0 166u 0 166.001u {vdd})
-vfreq2 freq2_a 0 pwl(0 0 68u 0 68.001u {vdd} 96u {vdd} 96.001u 0 110u 0 110.001u {vdd} 124u {vdd} 124.001u 0 138u 0 138.001u {vdd} 152u {vdd} 152.001u 0 166u 0 166.001u {vdd})
-vfreq1 freq1_a 0 pwl(0 0 40u 0 40.001u {vdd} 68u {vdd} 68.001u 0 82u 0 82.001u {vdd} 96u {vdd} 96.001u 0 110u 0 110.001u {vdd} 124u {vdd} 124.001u 0 138u 0 138.001u {vdd} 152u {vdd} 152.001u 0 166u 0 166.001u {vdd})
-vfreq0 freq0_a 0 pwl(0 0 26u 0 26.001u {vdd} 40u {vdd} 40.001u 0 54u 0 54.001u {vdd} 68u {vdd} 68.001u 0 82u 0 82.001u {vdd} 96u {vdd} 96.001u 0 110u 0 110.001u {vdd} 124u {vdd} 124.001u 0 138u 0 138.001u {vdd} 152u {vdd} 152.001u 0 166u 0 166.001u {vdd})
+* ---------------------------------------------------------------- drivers
+vrun   run_a   0 {vdd}
+vfreq5 freq5_a 0 {vdd*freq5}
+vfreq4 freq4_a 0 {vdd*freq4}
+vfreq3 freq3_a 0 {vdd*freq3}
+vfreq2 freq2_a 0 {vdd*freq2}
+vfreq1 freq1_a 0 {vdd*freq1}
+vfreq0 freq0_a 0 {vdd*freq0}
+xbuf_run   run_a   0 0 vdrv vdrv run   sky130_fd_sc_hd__buf_2
+xbuf_runb  0       0 0 vdrv vdrv runb  sky130_fd_sc_hd__buf_2
+xbuf_trim4 run_a   0 0 vdrv vdrv trim4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 0       0 0 vdrv vdrv trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 0       0 0 vdrv vdrv trim2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 0       0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 0       0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 xbuf_freq5 freq5_a 0 0 vdrv vdrv freq5 sky130_fd_sc_hd__buf_2
 xbuf_freq4 freq4_a 0 0 vdrv vdrv freq4 sky130_fd_sc_hd__buf_2
 xbuf_freq3 freq3_a 0 0 vdrv vdrv freq3 sky130_fd_sc_hd__buf_2
@@ -35,63 +45,43 @@ xbuf_freq2 freq2_a 0 0 vdrv vdrv freq2 sky130_fd_sc_hd__buf_2
 xbuf_freq1 freq1_a 0 0 vdrv vdrv freq1 sky130_fd_sc_hd__buf_2
 xbuf_freq0 freq0_a 0 0 vdrv vdrv freq0 sky130_fd_sc_hd__buf_2
 
-* core, loaded by a level shifter as in the macro
-xcore vdd 0 vrail run runb freq5 freq4 freq3 freq2 freq1 freq0 isum out outb core
-xshifter vdd 0 out outb run clkr porb shifter
+* ---------------------------------------------------------------- bias, rail and core
+xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 isum ireg irep ptat
+xctat      vdd 0 run vtap irep isum ctat
+xregulator vdd 0 vref run runb ireg vrail vtap regulator
+xcore      vdd 0 vrail run runb freq5 freq4 freq3 freq2 freq1 freq0 isum out outb core
+xshifter   vdd 0 out outb run clkr porb shifter
+
+.ic v(xcore.xring.osc1)=0
 
 .control
 set num_threads=1
 save v(out)
-tran 2n 180u 0 10n
 
-* frequencies
-meas tran ta_0 when v(out)=0.6 rise=1 td=18u
-meas tran tb_0 when v(out)=0.6 rise=6 td=18u
-let f_0 = 5/(tb_0 - ta_0)
-meas tran ta_1 when v(out)=0.6 rise=1 td=32u
-meas tran tb_1 when v(out)=0.6 rise=6 td=32u
-let f_1 = 5/(tb_1 - ta_1)
-meas tran ta_2 when v(out)=0.6 rise=1 td=46u
-meas tran tb_2 when v(out)=0.6 rise=6 td=46u
-let f_2 = 5/(tb_2 - ta_2)
-meas tran ta_3 when v(out)=0.6 rise=1 td=60u
-meas tran tb_3 when v(out)=0.6 rise=6 td=60u
-let f_3 = 5/(tb_3 - ta_3)
-meas tran ta_4 when v(out)=0.6 rise=1 td=74u
-meas tran tb_4 when v(out)=0.6 rise=6 td=74u
-let f_4 = 5/(tb_4 - ta_4)
-meas tran ta_7 when v(out)=0.6 rise=1 td=88u
-meas tran tb_7 when v(out)=0.6 rise=6 td=88u
-let f_7 = 5/(tb_7 - ta_7)
-meas tran ta_8 when v(out)=0.6 rise=1 td=102u
-meas tran tb_8 when v(out)=0.6 rise=6 td=102u
-let f_8 = 5/(tb_8 - ta_8)
-meas tran ta_15 when v(out)=0.6 rise=1 td=116u
-meas tran tb_15 when v(out)=0.6 rise=6 td=116u
-let f_15 = 5/(tb_15 - ta_15)
-meas tran ta_16 when v(out)=0.6 rise=1 td=130u
-meas tran tb_16 when v(out)=0.6 rise=6 td=130u
-let f_16 = 5/(tb_16 - ta_16)
-meas tran ta_31 when v(out)=0.6 rise=1 td=144u
-meas tran tb_31 when v(out)=0.6 rise=6 td=144u
-let f_31 = 5/(tb_31 - ta_31)
-meas tran ta_32 when v(out)=0.6 rise=1 td=158u
-meas tran tb_32 when v(out)=0.6 rise=6 td=158u
-let f_32 = 5/(tb_32 - ta_32)
-meas tran ta_63 when v(out)=0.6 rise=1 td=172u
-meas tran tb_63 when v(out)=0.6 rise=6 td=172u
-let f_63 = 5/(tb_63 - ta_63)
+* ---------------------------------------------------------------- one run per code
+foreach code 0 1 2 3 4 7 8 15 16 31 32 63
+  alterparam freq = $code
+  reset
+  tran 2n 9u 0 50n
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(out)=0.6 rise=1 td=3u
+  meas tran tb when v(out)=0.6 rise=5 td=3u
+  let f = 4/(tb - ta)
+  set f_$code = $&f
+  destroy all
+end
 
-* carries, span
-let step_pct_0  = 100*(f_1/f_0 - 1)
-let step_pct_1  = 100*(f_2/f_1 - 1)
-let step_pct_3  = 100*(f_4/f_3 - 1)
-let step_pct_7  = 100*(f_8/f_7 - 1)
-let step_pct_15 = 100*(f_16/f_15 - 1)
-let step_pct_31 = 100*(f_32/f_31 - 1)
-let span_low_pct  = 100*(f_0/f_32 - 1)
-let span_high_pct = 100*(f_63/f_32 - 1)
-let freq_mhz_code32 = f_32/1e6
+* ---------------------------------------------------------------- carries and span
+let step_pct_0  = 100*($f_1/$f_0 - 1)
+let step_pct_1  = 100*($f_2/$f_1 - 1)
+let step_pct_3  = 100*($f_4/$f_3 - 1)
+let step_pct_7  = 100*($f_8/$f_7 - 1)
+let step_pct_15 = 100*($f_16/$f_15 - 1)
+let step_pct_31 = 100*($f_32/$f_31 - 1)
+let span_low_pct  = 100*($f_0/$f_32 - 1)
+let span_high_pct = 100*($f_63/$f_32 - 1)
+let freq_mhz_code32 = $f_32/1e6
 echo "step_pct = $&step_pct_0"
 echo "step_pct = $&step_pct_1"
 echo "step_pct = $&step_pct_3"

@@ -12,7 +12,7 @@ powerdown bench: macro supply current after a run and a disable
 .include build/gate/wake_gate.spice
 .include benches/fixture.spice
 
-.param trim=0 freq=0 tramp=5u
+.param trim=0 freq=0 tramp=5u settled=0
 ven en_drive 0 pwl(0 0 7u 0 7.001u {vdd} 19u {vdd} 19.001u 0)
 
 .control

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# wakeup.tcl: wake-up, duty and runt bench at held codes
+# wakeup.tcl: wake-up, duty and runt bench at the extreme codes
 # ----------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -9,30 +9,39 @@ source [file join $root scripts figures.tcl]
 # ---------------------------------------------------------------- timing
 # Supply ramp from zero, then three wake-ups: the first after the ramp, the
 # second 2 us after a disable (about 1 us after RUN falls), the third after
-# a sleep longer than the rail divider's time constant.
-set ramp       5e-6
-set awake      16e-6
-set enables    {7e-6 25e-6 71e-6}
-set forced_enable 7e-6
-set tail       4e-6
-set runt_width 0.3e-6
+# a sleep longer than the rail divider's time constant. The awake times
+# differ by about a third of a period, so that EN falls at three phases of
+# CLKR. A mismatch sample wakes once after the ramp, since only its duty
+# cycle is judged. Each pair is an EN rise time and an awake time.
+set ramp          5e-6
+set wakes         {{7e-6 16e-6} {25e-6 16.35e-6} {71e-6 16.7e-6}}
+set sample_wakes  {{7e-6 16e-6}}
+set forced_wakes  {{7e-6 16e-6}}
+set tail          4e-6
+set runt_width    0.3e-6
 
-proc bench_point {temp vdd trim_code freq_code} {
-    upvar #0 session session folder folder
-    return [trim::run session $folder $temp $vdd $trim_code $freq_code]
-}
+# A CLK rise that starts more than this after EN falls is late: the bound on
+# the gate's CLKR-to-CLK delay at the slow corner.
+set aperture      2e-9
 
-proc en_pwl {enables awake} {
+# ---------------------------------------------------------------- codes
+# The pairs that give the lowest and the highest frequency the part can
+# hold: the longest PTAT resistor with the DAC at zero, and the shortest
+# with the DAC at full scale. Every trimmed part lies between them.
+set code_pairs {slow {31 0} fast {0 63}}
+
+proc en_pwl {wakes} {
     set points "0 0"
-    foreach start $enables {
+    foreach wake $wakes {
+        lassign $wake start awake
         set stop [expr {$start + $awake}]
         append points " $start 0 [expr {$start + 1e-9}] {vdd} $stop {vdd} [expr {$stop + 1e-9}] 0"
     }
     return "pwl($points)"
 }
 
-# Slave latches of the gate's registers at 1, and the level shifter's latch
-# at 1, when the ramp starts.
+# Slave latches of the gate's registers, the release latch and the level
+# shifter's latch at 1 when the ramp starts.
 proc forced_nodes {root} {
     set nodes {}
     set handle [open [file join $root build gate wake_gate.spice]]
@@ -41,6 +50,10 @@ proc forced_nodes {root} {
             set instance [string tolower $instance]
             lappend nodes "v(xdut.xgate.$instance.a_1108_47#)" high
             lappend nodes "v(xdut.xgate.$instance.a_1283_21#)" low
+        } elseif {[regexp {^(X\S+)\s.*sky130_fd_sc_hd__dlxtp_1\s*$} $line -> instance]} {
+            set instance [string tolower $instance]
+            lappend nodes "v(xdut.xgate.$instance.a_560_47#)" high
+            lappend nodes "v(xdut.xgate.$instance.a_713_21#)" low
         }
     }
     close $handle
@@ -62,7 +75,7 @@ proc write_wake_deck {path trim_code freq_code ramp en_source forced} {
             $root/benches/fixture.spice] {
         puts $handle ".include [file normalize $file]"
     }
-    puts $handle ".param trim=$trim_code freq=$freq_code tramp=$ramp"
+    puts $handle ".param trim=$trim_code freq=$freq_code tramp=$ramp settled=0"
     puts $handle "ven en_drive 0 $en_source"
     if {$forced} {
         foreach {node level} [forced_nodes $root] {
@@ -76,56 +89,90 @@ proc write_wake_deck {path trim_code freq_code ramp en_source forced} {
 proc run_wake {deck log stop folder} {
     set session [spice::start $deck $log]
     spice::command session "option temp=$::env(SIGNOFF_TEMP)"
-    spice::command session "tran 2n $stop 0 20n uic"
+    spice::command session "tran 2n $stop 0 50n uic"
     set file [file join $folder wake.txt]
     file delete $file
     spice::command session "set wr_singlescale"
     spice::command session "set wr_vecnames"
-    spice::command session "wrdata $file v(clk) v(en)"
+    spice::command session "wrdata $file v(clk) v(en) v(xdut.clkr)"
     spice::stop session
     return [measure::read_table $file]
 }
 
+# Worst delay from a CLKR rise to the CLK rise that it releases, in ns.
+proc clock_delay_ns {table vdd} {
+    set times [measure::column $table time]
+    set half [expr {$vdd / 2.0}]
+    set source [measure::crossings $times [measure::column $table v(xdut.clkr)] $half rise]
+    set gated [measure::crossings $times [measure::column $table v(clk)] $half rise]
+    set worst 0.0
+    foreach rise $gated {
+        set before ""
+        foreach edge $source {
+            if {$edge > $rise} break
+            set before $edge
+        }
+        if {$before eq ""} {
+            error "CLK rose at $rise s with no CLKR rise before it"
+        }
+        set worst [expr {max($worst, $rise - $before)}]
+    }
+    return [expr {$worst * 1e9}]
+}
+
 # ---------------------------------------------------------------- main
 proc main {} {
-    global env root folder session ramp awake enables forced_enable tail runt_width
+    global env root folder ramp wakes sample_wakes forced_wakes tail runt_width aperture code_pairs
     set folder $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
+    set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+    set wake_times {}
+    set duties {}
+    set first_periods {}
+    set delays {}
+    set runts 0
+    set late 0
 
-    # codes at 27 C and 1.8 V, as the trim bench finds them
-    set deck [file join $folder trim_run.sp]
-    trim::write_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root
-    set session [spice::start $deck [file join $folder ngspice_trim.log]]
-    set cache [dict create]
-    lassign [trim::search cache bench_point] trim_code freq_code
-    set trimmed [trim::point cache bench_point $trim::room $trim::nominal $trim_code $freq_code]
-    spice::stop session
+    dict for {label codes} $code_pairs {
+        lassign $codes trim_code freq_code
 
-    # three wake-ups from a clean ramp
-    set deck [file join $folder wake.sp]
-    write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $enables $awake] 0
-    set stop [expr {[lindex $enables end] + $awake + $tail}]
-    set clean [figures::wake [run_wake $deck [file join $folder ngspice_wake.log] $stop $folder] \
-        $vdd [llength $enables] $runt_width 5]
+        # wake-ups from a clean ramp, and one with the registers and the
+        # shifter latch starting at 1, at the slow pair only, since the
+        # power-on reset does not depend on the codes
+        set runs [list $label [expr {$sample ? $sample_wakes : $wakes}] 0]
+        if {!$sample && $label eq "slow"} {
+            lappend runs forced $forced_wakes 1
+        }
+        foreach {name times forced} $runs {
+            set deck [file join $folder wake_$name.sp]
+            write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $times] $forced
+            lassign [lindex $times end] last awake
+            set stop [expr {$last + $awake + $tail}]
+            set table [run_wake $deck [file join $folder ngspice_$name.log] $stop $folder]
+            set result [figures::wake $table $vdd [llength $times] $runt_width 5 $aperture]
+            lappend wake_times {*}[dict get $result wake_us]
+            lappend duties {*}[dict get $result duty_pct]
+            lappend first_periods {*}[dict get $result first_period_pct]
+            lappend delays [clock_delay_ns $table $vdd]
+            incr runts [dict get $result runts]
+            incr late [dict get $result late_edges]
+            puts [format "wake_us_$name = %.4f" [tcl::mathfunc::max {*}[dict get $result wake_us]]]
+        }
+    }
 
-    # one wake-up with the registers and shifter latch starting at 1
-    set deck [file join $folder wake_forced.sp]
-    write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl [list $forced_enable] $awake] 1
-    set stop [expr {$forced_enable + $awake + $tail}]
-    set forced [figures::wake [run_wake $deck [file join $folder ngspice_forced.log] $stop $folder] \
-        $vdd 1 $runt_width 5]
-
-    puts "trim_code = $trim_code"
-    puts "freq_code = $freq_code"
-    puts [format "freq_mhz_trimmed = %.6f" [expr {[dict get $trimmed hz] / 1e6}]]
-    foreach value [concat [dict get $clean wake_us] [dict get $forced wake_us]] {
+    foreach value $wake_times {
         puts [format "wake_us = %.4f" $value]
     }
-    foreach value [concat [dict get $clean duty_pct] [dict get $forced duty_pct]] {
+    foreach value $duties {
         puts [format "duty_pct = %.3f" $value]
     }
-    puts "runt_count = [expr {[dict get $clean runts] + [dict get $forced runts]}]"
-    puts [format "wake_us_worst = %.4f" [tcl::mathfunc::max {*}[dict get $clean wake_us] {*}[dict get $forced wake_us]]]
+    foreach value $first_periods {
+        puts [format "first_period_pct = %.3f" $value]
+    }
+    puts "runt_count = $runts"
+    puts "late_edge_count = $late"
+    puts [format "clk_delay_ns = %.3f" [tcl::mathfunc::max {*}$delays]]
+    puts [format "wake_us_worst = %.4f" [tcl::mathfunc::max {*}$wake_times]]
 }
 
 if {[catch main message]} {

@@ -135,3 +135,23 @@ Failure
 
 Fix
    Long narrow devices use L=8 and are stacked where more length is needed.
+
+8. Ring period moved with the solver tolerance
+==============================================
+
+Failure
+   The same trim point at tt (TRIM 21, FREQ 54, started from the running
+   operating point) gave a settled period of 1000.0 ns at reltol=1e-4 and
+   1003.2 ns at the default reltol of 1e-3, a difference of 0.32%, where
+   0.05% was the aim for running the sign-off at the default.
+
+Cause
+   Not isolated further. The period at 1e-3 was long from the first period
+   on, while the rail and the supply current agreed within 0.1%, so the
+   error lies in the integration of the ring itself and not in a flip of
+   the gate's registers.
+
+Fix
+   None at the solver: every simulation keeps reltol=1e-4, which cost 67 s
+   against 43 s for that 12 us run. The trim points are cut in length
+   instead, by starting from the running operating point.

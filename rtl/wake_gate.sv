@@ -49,15 +49,16 @@ module wake_gate (
         end
     end
 
-    // Release register
-    // Taken on the falling edge so that it only moves while CLKR is low and
-    // the gated clock cannot be cut short. EN low clears the chain at once,
-    // and the release at the next falling edge.
-    always_ff @(negedge clkr or negedge porb) begin
+    // Release latch
+    // Transparent while CLKR is low, so the release moves only between
+    // high phases and the gated clock cannot be cut short. EN low clears the
+    // chain at once: during a low phase the release follows at once, and
+    // during a high phase as soon as CLKR falls.
+    always_latch begin
         if (!porb)
-            release_q <= 1'b0;
-        else
-            release_q <= stage[6];
+            release_q = 1'b0;
+        else if (!clkr)
+            release_q = stage[6];
     end
 
     // Outputs

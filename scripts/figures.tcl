@@ -10,27 +10,59 @@ namespace eval figures {}
 # Wake-up time, duty cycle of the first periods and runt count from a run
 # with v(clk) and v(en). Every EN rise must be followed by a released edge.
 # A pulse narrower than runt_width, one that stays below 90% of vdd, and any
-# pulse that starts before the first EN rise count as runts.
-proc figures::wake {table vdd expected_enables runt_width periods} {
+# pulse that starts before the first EN rise count as runts. A CLK rise that
+# starts more than aperture seconds after EN falls is a late edge. The first
+# released period is compared with the mean of the last three periods
+# before EN falls, or before the run ends.
+proc figures::wake {table vdd expected_enables runt_width periods aperture} {
     set times  [measure::column $table time]
     set clock  [measure::column $table v(clk)]
     set enable [measure::column $table v(en)]
     set half   [expr {$vdd / 2.0}]
 
     set en_rises [measure::crossings $times $enable $half rise]
+    set en_falls [measure::crossings $times $enable $half fall]
     if {[llength $en_rises] != $expected_enables} {
         error "EN rose [llength $en_rises] times, $expected_enables expected"
     }
     set clock_rises [measure::crossings $times $clock $half rise]
     set wake_us {}
     set duty_pct {}
+    set first_period_pct {}
     foreach start $en_rises {
-        set first [lindex [measure::after $clock_rises $start] 0]
+        set released [measure::after $clock_rises $start]
+        set first [lindex $released 0]
         if {$first eq ""} {
             error "no released edge after EN at $start s"
         }
         lappend wake_us [expr {($first - $start) * 1e6}]
         lappend duty_pct {*}[measure::duty_cycles $times $clock $half $first $periods]
+
+        set stop [lindex [measure::after $en_falls $start] 0]
+        if {$stop eq ""} {
+            set stop [lindex $times end]
+        }
+        set awake {}
+        foreach rise $released {
+            if {$rise < $stop} {
+                lappend awake $rise
+            }
+        }
+        if {[llength $awake] < 6} {
+            error "only [llength $awake] released edges before EN falls at $stop s, 6 needed"
+        }
+        set first_period [expr {[lindex $awake 1] - [lindex $awake 0]}]
+        set settled [expr {([lindex $awake end] - [lindex $awake end-3]) / 3.0}]
+        lappend first_period_pct [measure::deviation_pct $first_period $settled]
+    }
+
+    set late 0
+    foreach fall $en_falls {
+        set next [lindex [measure::after $en_rises $fall] 0]
+        foreach rise [measure::after $clock_rises [expr {$fall + $aperture}]] {
+            if {$next ne "" && $rise >= $next} break
+            incr late
+        }
     }
 
     set pulses [measure::pulses $times $clock [expr {0.1 * $vdd}] 0 [lindex $times end]]
@@ -40,7 +72,8 @@ proc figures::wake {table vdd expected_enables runt_width periods} {
             incr runts
         }
     }
-    return [dict create wake_us $wake_us duty_pct $duty_pct runts $runts]
+    return [dict create wake_us $wake_us duty_pct $duty_pct runts $runts \
+        late_edges $late first_period_pct $first_period_pct]
 }
 
 # ---------------------------------------------------------------- settling

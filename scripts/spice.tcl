@@ -23,13 +23,28 @@ proc spice::start {deck log} {
 # Runs one ngspice command and returns its output lines. Any error that
 # ngspice reports, or an aborted analysis, raises an error.
 proc spice::command {session_name text} {
+    upvar 1 $session_name session
+    spice::send session $text
+    return [spice::collect session $text]
+}
+
+# Sends one command without waiting for it, so that several sessions can
+# run at once. Each send must be followed by a collect on that session.
+proc spice::send {session_name text} {
     variable marker
     upvar 1 $session_name session
     set channel [dict get $session channel]
     puts $channel $text
     puts $channel "echo $marker"
     flush $channel
+}
 
+# Waits for the command sent last and returns its output lines, raising an
+# error on anything that ngspice reported.
+proc spice::collect {session_name text} {
+    variable marker
+    upvar 1 $session_name session
+    set channel [dict get $session channel]
     set output {}
     while {1} {
         if {[gets $channel line] < 0} {

@@ -7,11 +7,21 @@ source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval trim {
     # run timing, seconds
-    variable ramp      2e-6
-    variable en_delay  0.5e-6
-    variable settle    8e-6
-    variable periods   4
-    variable max_step  20e-9
+    variable ramp         2e-6
+    variable en_delay     0.5e-6
+    variable settle       3.5e-6
+    variable settle_turns 2
+    variable ramp_settle  12e-6
+    variable periods      4
+    variable max_step     50e-9
+    variable period_guess 1.6e-6
+
+    # ring node pulled low in the operating point, so that the ring starts
+    # at once from a settled bias instead of resting on its balance point
+    variable kick_node    v(xdut.xcore.xring.osc1)
+
+    # command that runs a list of points at once, or none
+    variable batch        ""
 
     # code ranges and the trim point
     variable trim_max  31
@@ -20,6 +30,10 @@ namespace eval trim {
     variable freq_mid  32
     variable base      115
     variable target_hz 1.0e6
+
+    # a code whose error is under this fraction of one code's step is kept
+    # without running its neighbour
+    variable near      0.3
     variable cold      -40
     variable hot       85
     variable room      27
@@ -30,6 +44,7 @@ namespace eval trim {
 proc trim::write_deck {path header netlist root} {
     variable ramp
     variable en_delay
+    variable kick_node
     set includes [lmap file [list $header $netlist \
         $root/spice/core.spice $root/spice/digwake.spice $root/build/gate/wake_gate.spice \
         $root/benches/fixture.spice] {file normalize $file}]
@@ -42,35 +57,60 @@ proc trim::write_deck {path header netlist root} {
         }
         puts $handle ".include $file"
     }
-    puts $handle ".param trim=16 freq=32 tramp=$ramp"
-    puts $handle "ven en_drive 0 pwl(0 0 [expr {$ramp + $en_delay}] 0 [expr {$ramp + $en_delay + 1e-9}] {vdd})"
+    set enable [expr {$ramp + $en_delay}]
+    puts $handle ".param trim=16 freq=32 tramp=$ramp settled=1"
+    puts $handle "ven en_drive 0 pwl(0 {vdd*settled} $enable {vdd*settled} [expr {$enable + 1e-9}] {vdd})"
+    puts $handle ".ic $kick_node=0"
     puts $handle ".end"
     close $handle
 }
 
 # ---------------------------------------------------------------- one run
 # Frequency of CLKR and mean supply current at one temperature, supply and
-# pair of codes, from a supply ramp.
-proc trim::run_once {session_name folder temp vdd trim_code freq_code} {
+# pair of codes. A settled run starts from the operating point of the
+# running macro; a ramp run ramps the supply from zero and enables after it.
+# A run is started and then finished, so that several sessions can run at
+# once.
+proc trim::start_run {session_name temp vdd trim_code freq_code mode period} {
     variable ramp
     variable en_delay
     variable settle
+    variable settle_turns
+    variable ramp_settle
     variable periods
     variable max_step
     upvar 1 $session_name session
 
-    # The window holds four periods down to 0.5 MHz, which the slow corner
-    # reaches at FREQ 32 during the TRIM search.
-    set start [expr {$ramp + $en_delay + $settle}]
-    set stop  [expr {$start + ($periods + 1.2) * 1.9e-6}]
+    switch -- $mode {
+        settled {
+            set start [expr {max($settle, $settle_turns * $period)}]
+            set settled 1
+        }
+        ramp {
+            set start [expr {$ramp + $en_delay + $ramp_settle}]
+            set settled 0
+        }
+        default {
+            error "unknown run mode '$mode'"
+        }
+    }
+    set stop [expr {$start + ($periods + 0.5) * $period}]
     spice::command session "alterparam vdd=$vdd"
     spice::command session "alterparam trim=$trim_code"
     spice::command session "alterparam freq=$freq_code"
+    spice::command session "alterparam settled=$settled"
     spice::command session "reset"
     spice::command session "option temp=$temp"
-    spice::command session "tran 2n $stop 0 $max_step"
+    set analysis "tran 2n $stop 0 $max_step"
+    spice::send session $analysis
+    return [dict create start $start vdd $vdd analysis $analysis]
+}
 
-    set file [file join $folder "run.txt"]
+proc trim::finish_run {session_name job file} {
+    variable periods
+    upvar 1 $session_name session
+    spice::collect session [dict get $job analysis]
+
     file delete $file
     spice::command session "set wr_singlescale"
     spice::command session "set wr_vecnames"
@@ -80,31 +120,50 @@ proc trim::run_once {session_name folder temp vdd trim_code freq_code} {
     set clock  [measure::column $table v(xdut.clkr)]
     set supply [measure::column $table i(vdd)]
 
-    set half [expr {$vdd / 2.0}]
+    set start [dict get $job start]
+    set half [expr {[dict get $job vdd] / 2.0}]
     set hz [measure::frequency $times $clock $half $start $periods]
     set edges [measure::after [measure::crossings $times $clock $half rise] $start]
     set idd [expr {-[measure::average $times $supply [lindex $edges 0] [lindex $edges $periods]]}]
     return [dict create hz $hz idd $idd]
 }
 
-# ngspice 45 has been seen to exit during a transient late in a long session
-# of resets, where the same point runs cleanly in a fresh session. The point
-# is then run once more in a new session; a second failure stands.
-proc trim::run {session_name folder temp vdd trim_code freq_code} {
+proc trim::run_once {session_name folder temp vdd trim_code freq_code mode period} {
     upvar 1 $session_name session
-    if {[catch {trim::run_once session $folder $temp $vdd $trim_code $freq_code} result]} {
-        if {![string match "ngspice ended*" $result]} {
+    set job [trim::start_run session $temp $vdd $trim_code $freq_code $mode $period]
+    return [trim::finish_run session $job [file join $folder run.txt]]
+}
+
+# The window is sized from the last period seen, with room for a point 30%
+# slower. A window that holds too few periods is run once more with the
+# period doubled. ngspice 45 has been seen
+# to exit during a transient late in a long session of resets, where the same
+# point runs cleanly in a fresh session; the point is then run once more in a
+# new session. A second failure of either kind stands.
+proc trim::run {session_name folder temp vdd trim_code freq_code {mode settled}} {
+    variable period_guess
+    upvar 1 $session_name session
+    set period $period_guess
+    if {[catch {trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period} result]} {
+        if {[string match "ngspice ended*" $result]} {
+            spice::restart session
+        } elseif {[string match "only * periods after *" $result]} {
+            set period [expr {2.0 * $period}]
+        } else {
             error $result
         }
-        spice::restart session
-        set result [trim::run_once session $folder $temp $vdd $trim_code $freq_code]
+        set result [trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period]
     }
+    set period_guess [expr {1.3 / [dict get $result hz]}]
     return $result
 }
 
 # ---------------------------------------------------------------- search
 # Memoised measurement: measure is a command prefix called with
-# temp vdd trim freq, returning a dict with hz and idd.
+# temp vdd trim freq, returning a dict with hz and idd. Where trim::batch
+# names a command, the points that the search needs together are handed to
+# it at once as a list of {temp vdd trim freq}, and it returns their
+# results in that order.
 proc trim::point {cache_name measure temp vdd trim_code freq_code} {
     upvar 1 $cache_name cache
     set key [list $temp $vdd $trim_code $freq_code]
@@ -112,6 +171,26 @@ proc trim::point {cache_name measure temp vdd trim_code freq_code} {
         dict set cache $key [{*}$measure $temp $vdd $trim_code $freq_code]
     }
     return [dict get $cache $key]
+}
+
+proc trim::prefetch {cache_name points} {
+    variable batch
+    upvar 1 $cache_name cache
+    if {$batch eq ""} {
+        return
+    }
+    set missing {}
+    foreach point $points {
+        if {![dict exists $cache $point] && $point ni $missing} {
+            lappend missing $point
+        }
+    }
+    if {[llength $missing] == 0} {
+        return
+    }
+    foreach point $missing result [{*}$batch $missing] {
+        dict set cache $point $result
+    }
 }
 
 proc trim::clamp {value low high} {
@@ -125,6 +204,7 @@ proc trim::slope {cache_name measure trim_code} {
     variable nominal
     variable freq_mid
     upvar 1 $cache_name cache
+    trim::prefetch cache [list [list $cold $nominal $trim_code $freq_mid] [list $hot $nominal $trim_code $freq_mid]]
     set cold_hz [dict get [trim::point cache $measure $cold $nominal $trim_code $freq_mid] hz]
     set hot_hz  [dict get [trim::point cache $measure $hot  $nominal $trim_code $freq_mid] hz]
     return [expr {$hot_hz / $cold_hz - 1.0}]
@@ -150,9 +230,12 @@ proc trim::find_trim {cache_name measure} {
     if {![dict exists $slopes $guess]} {
         dict set slopes $guess [trim::slope cache $measure $guess]
     }
+    # The neighbour is run only where the secant leaves it a chance of
+    # being nearer zero.
     set step [expr {[dict get $slopes $guess] / $rise > 0 ? -1 : 1}]
     set neighbour [expr {$guess + $step}]
-    if {$neighbour >= 0 && $neighbour <= $trim_max && ![dict exists $slopes $neighbour]} {
+    set close [expr {abs([dict get $slopes $guess]) < $trim::near * abs($rise)}]
+    if {!$close && $neighbour >= 0 && $neighbour <= $trim_max && ![dict exists $slopes $neighbour]} {
         dict set slopes $neighbour [trim::slope cache $measure $neighbour]
     }
 
@@ -195,7 +278,8 @@ proc trim::find_freq {cache_name measure trim_code} {
         dict set found $guess [dict get [trim::point cache $measure $room $nominal $trim_code $guess] hz]
     }
     set neighbour [expr {[dict get $found $guess] < $target_hz ? $guess + 1 : $guess - 1}]
-    if {$neighbour >= 0 && $neighbour <= $freq_max && ![dict exists $found $neighbour]} {
+    set close [expr {abs([dict get $found $guess] - $target_hz) < $trim::near * abs($rise)}]
+    if {!$close && $neighbour >= 0 && $neighbour <= $freq_max && ![dict exists $found $neighbour]} {
         dict set found $neighbour [dict get [trim::point cache $measure $room $nominal $trim_code $neighbour] hz]
     }
 
@@ -224,6 +308,17 @@ proc trim::sweep {cache_name measure trim_code freq_code} {
     variable hot
     variable nominal
     upvar 1 $cache_name cache
+
+    set points {}
+    foreach temp [list $room $cold -20 0 50 70 $hot] {
+        lappend points [list $temp $nominal $trim_code $freq_code]
+    }
+    foreach temp [list $cold $room $hot] {
+        foreach vdd {1.62 1.98} {
+            lappend points [list $temp $vdd $trim_code $freq_code]
+        }
+    }
+    trim::prefetch cache $points
 
     set reference [trim::point cache $measure $room $nominal $trim_code $freq_code]
     set figures [dict create freq_mhz [expr {[dict get $reference hz] / 1e6}] \

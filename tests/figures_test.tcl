@@ -33,7 +33,7 @@ proc wake_table {en_time clk_start extra} {
 }
 
 test::case "wake time, duty and no runts on a clean release" {
-    set result [figures::wake [wake_table 2e-6 9.5e-6 {}] 1.8 1 0.3e-6 5]
+    set result [figures::wake [wake_table 2e-6 9.5e-6 {}] 1.8 1 0.3e-6 5 2e-9]
     test::near [lindex [dict get $result wake_us] 0] 7.5 0.002 wake_us
     foreach duty [dict get $result duty_pct] {
         test::near $duty 40.0 0.2 duty
@@ -44,21 +44,75 @@ test::case "wake time, duty and no runts on a clean release" {
 
 test::case "a narrow pulse and a low pulse are runts" {
     set extra {{5e-6 0.1e-6 1.8} {6e-6 0.4e-6 1.0}}
-    set result [figures::wake [wake_table 2e-6 9.5e-6 $extra] 1.8 1 0.3e-6 5]
+    set result [figures::wake [wake_table 2e-6 9.5e-6 $extra] 1.8 1 0.3e-6 5 2e-9]
     test::equal [dict get $result runts] 2 runts
 }
 
 test::case "a whole pulse before EN is a runt" {
-    set result [figures::wake [wake_table 3e-6 9.5e-6 {{1e-6 0.5e-6 1.8}}] 1.8 1 0.3e-6 5]
+    set result [figures::wake [wake_table 3e-6 9.5e-6 {{1e-6 0.5e-6 1.8}}] 1.8 1 0.3e-6 5 2e-9]
     test::equal [dict get $result runts] 1 runts
 }
 
 test::case "no released edge fails" {
-    test::fails "*no released edge*" {figures::wake [wake_table 2e-6 30e-6 {}] 1.8 1 0.3e-6 5}
+    test::fails "*no released edge*" {figures::wake [wake_table 2e-6 30e-6 {}] 1.8 1 0.3e-6 5 2e-9}
 }
 
 test::case "a missing EN rise fails" {
-    test::fails "*EN rose 1 times, 2 expected*" {figures::wake [wake_table 2e-6 9.5e-6 {}] 1.8 2 0.3e-6 5}
+    test::fails "*EN rose 1 times, 2 expected*" {figures::wake [wake_table 2e-6 9.5e-6 {}] 1.8 2 0.3e-6 5 2e-9}
+}
+
+# Table with EN high from en_rise to en_fall, and CLK released at clk_start
+# with its first period stretched by stretch (a fraction) and its edges
+# going on until clk_stop, 1 MHz and 50% otherwise.
+proc disable_table {en_rise en_fall clk_start stretch clk_stop} {
+    set edges [list $clk_start]
+    set edge [expr {$clk_start + 1e-6 * (1 + $stretch)}]
+    while {$edge < $clk_stop} {
+        lappend edges $edge
+        set edge [expr {$edge + 1e-6}]
+    }
+    set times {}
+    set en {}
+    set clk {}
+    for {set index 0} {$index <= 30000} {incr index} {
+        set time [expr {$index * 1e-9}]
+        lappend times $time
+        lappend en [expr {$time >= $en_rise && $time < $en_fall ? 1.8 : 0.0}]
+        set level 0.0
+        foreach rise $edges {
+            if {$time >= $rise && $time < $rise + 0.5e-6} {
+                set level 1.8
+            }
+        }
+        lappend clk $level
+    }
+    return [dict create time $times v(clk) $clk v(en) $en]
+}
+
+test::case "a stretched first period is measured against the settled period" {
+    set result [figures::wake [disable_table 1e-6 20e-6 5e-6 0.10 20e-6] 1.8 1 0.3e-6 5 2e-9]
+    test::near [lindex [dict get $result first_period_pct] 0] 10.0 0.1 first_period_pct
+    test::equal [dict get $result late_edges] 0 late_edges
+}
+
+test::case "a shortened first period reads negative" {
+    set result [figures::wake [disable_table 1e-6 20e-6 5e-6 -0.05 20e-6] 1.8 1 0.3e-6 5 2e-9]
+    test::near [lindex [dict get $result first_period_pct] 0] -5.0 0.1 first_period_pct
+}
+
+test::case "edges after EN falls count as late beyond the aperture only" {
+    # EN falls at 20.2 us, 0.2 us after an edge: the rises at 21 and 22 us are late
+    set result [figures::wake [disable_table 1e-6 20.2e-6 5e-6 0 22.5e-6] 1.8 1 0.3e-6 5 2e-9]
+    test::equal [dict get $result late_edges] 2 late_edges
+    # EN falls 1 ns after the edge at 20 us starts: inside the aperture
+    set result [figures::wake [disable_table 1e-6 20.0005e-6 5e-6 0 20.4e-6] 1.8 1 0.3e-6 5 2e-9]
+    test::equal [dict get $result late_edges] 0 "late_edges inside the aperture"
+}
+
+test::case "too few released edges before EN falls fails" {
+    test::fails "*released edges before EN falls*" {
+        figures::wake [disable_table 1e-6 9.2e-6 5e-6 0 12e-6] 1.8 1 0.3e-6 5 2e-9
+    }
 }
 
 # Table with RUN rising at run_time and a current that settles from zero

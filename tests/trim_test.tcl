@@ -87,3 +87,26 @@ test::case "sweep reports drift and supply against the right references" {
     test::near [dict get $figures active_ua] 7.0 1e-9 "active current"
     test::near [dict get $figures freq_mhz] 1.0 1e-9 "frequency"
 }
+
+test::case "a guess far from a code's edge keeps its neighbour unrun" {
+    set cache [dict create]
+    set model [list model_point [expr {1e6 / 147.0}] 21.1 -0.004]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $trim_code 21 TRIM
+    foreach code {20 22} {
+        if {[dict exists $cache [list -40 1.8 $code 32]]} {
+            error "TRIM $code was run"
+        }
+    }
+}
+
+test::case "a guess near a code's edge runs its neighbour and keeps the better" {
+    set cache [dict create]
+    # zero slope at 21.6: the secant rounds to 22, and 21 is run as well
+    set model [list model_point [expr {1e6 / 147.0}] 21.6 -0.004]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $trim_code 22 TRIM
+    if {![dict exists $cache [list -40 1.8 21 32]]} {
+        error "TRIM 21 was not run"
+    }
+}

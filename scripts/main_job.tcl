@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# main_job.tcl: trim and wake the macro at typical, reporting as it goes
+# ----------------------------------------------------------------------------
+
+# Runs the trim bench and the wake-up bench at tt side by side through
+# signoff sim, prints each trim point as its simulation finishes, then the
+# codes, the trimmed frequency and the wake-up times. The trim bench runs
+# the points that its search needs together on several ngspice sessions,
+# one thread each.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set config signoff/digwake.toml
+set poll_ms 2000
+set workers 6
+
+proc start_bench {bench log} {
+    global config
+    set command [list signoff sim $config $bench --corner tt --samples 0 -j 1]
+    return [open "| $command > $log 2>@1" r]
+}
+
+# Lines that a bench printed as name = value, from its own log in the run
+# folder.
+proc bench_figures {bench} {
+    global root
+    set log [file join $root build signoff digwake.sim.$bench spec $bench tt command.log]
+    if {![file readable $log]} {
+        error "the $bench bench left no log at $log"
+    }
+    set figures [dict create]
+    set handle [open $log]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    close $handle
+    return $figures
+}
+
+proc finished {channel} {
+    if {[catch {close $channel} message]} {
+        return $message
+    }
+    return ""
+}
+
+proc main {} {
+    global root poll_ms
+    cd $root
+    file mkdir build
+    set points [file join $root build signoff digwake.sim.trim spec trim tt points.txt]
+    set started [clock milliseconds]
+    set ::env(DIGWAKE_WORKERS) $::workers
+    set trim [start_bench trim build/main_trim.log]
+    unset ::env(DIGWAKE_WORKERS)
+    set wake [start_bench wakeup build/main_wakeup.log]
+    fconfigure $trim -blocking 0
+    fconfigure $wake -blocking 0
+
+    # Follow the trim points until both benches end.
+    set shown 0
+    set running [list $trim $wake]
+    set failures {}
+    while {[llength $running] > 0} {
+        after $poll_ms
+        if {[file readable $points]} {
+            set handle [open $points]
+            set lines [split [string trim [read $handle]] \n]
+            close $handle
+            foreach line [lrange $lines $shown end] {
+                set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
+                puts [format "%5.1f min  %s" $minutes $line]
+            }
+            set shown [llength $lines]
+        }
+        foreach channel $running {
+            read $channel
+            if {[eof $channel]} {
+                fconfigure $channel -blocking 1
+                set message [finished $channel]
+                if {$message ne ""} {
+                    lappend failures $message
+                }
+                set running [lsearch -all -inline -not -exact $running $channel]
+            }
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "a bench failed (see build/main_trim.log and build/main_wakeup.log): [join $failures {; }]"
+    }
+
+    set trimmed [bench_figures trim]
+    set woken [bench_figures wakeup]
+    puts ""
+    puts "TRIM [dict get $trimmed trim_code], FREQ [dict get $trimmed freq_code]"
+    puts "trimmed frequency [dict get $trimmed freq_mhz] MHz at 27 C and 1.8 V"
+    puts "worst drift [tcl::mathfunc::max {*}[lmap value [dict get $trimmed drift_pct] {expr {abs($value)}}]] %"
+    puts "wake-up [dict get $woken wake_us_slow] us at the slowest codes, [dict get $woken wake_us_fast] us at the fastest"
+    puts [format "wall time %.1f min" [expr {([clock milliseconds] - $started) / 60000.0}]]
+}
+
+if {[catch main message]} {
+    puts stderr "main job failed: $message"
+    exit 1
+}
