@@ -5,7 +5,8 @@ dac bench: frequency steps of the core at each binary carry
 * The core takes ISUM from the macro's own ptat and ctat at TRIM 16 and runs
 * from the regulator's rail. Each code starts from the running operating
 * point, with the first ring node pulled low so that the ring starts at
-* once, and its frequency is the mean of four periods after 3 us.
+* once, and its frequency is the mean of four periods after 3 us. The 11 us
+* window holds them for any frequency above 0.625 MHz.
 
 .include spice/core.spice
 
@@ -46,8 +47,8 @@ xbuf_freq1 freq1_a 0 0 vdrv vdrv freq1 sky130_fd_sc_hd__buf_2
 xbuf_freq0 freq0_a 0 0 vdrv vdrv freq0 sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- bias, rail and core
-xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 isum ireg irep ptat
-xctat      vdd 0 run vtap irep isum ctat
+xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 isum ireg ptat
+xctat      vrail 0 run isum ctat
 xregulator vdd 0 vref run runb ireg vrail vtap regulator
 xcore      vdd 0 vrail run runb freq5 freq4 freq3 freq2 freq1 freq0 isum out outb core
 xshifter   vdd 0 out outb run clkr porb shifter
@@ -62,7 +63,7 @@ save v(out)
 foreach code 0 1 2 3 4 7 8 15 16 31 32 63
   alterparam freq = $code
   reset
-  tran 2n 9u 0 50n
+  tran 2n 11u 0 50n
   let ta = -1
   let tb = -1
   meas tran ta when v(out)=0.6 rise=1 td=3u
