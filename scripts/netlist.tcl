@@ -10,8 +10,43 @@ proc reject {output} {
     }
 }
 
-# Netlists one leaf with xschem and refuses the result on an xschem error or
-# message, a missing symbol, a missing .subckt line, or a net that xschem
+# An unclosed brace in a schematic makes xschem read the records after it as
+# part of one property string, so devices or wires vanish without an error.
+# Every record must start at brace depth zero, and the file must end there.
+proc brace_check {schematic} {
+    set handle [open $schematic]
+    set lines [split [read $handle] \n]
+    close $handle
+    set depth 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$depth > 0 && [regexp {^(C \{|N -?[0-9]|[LBPAT] -?[0-9]|T \{)} $line]} {
+            error "$schematic line $number: record inside an unclosed brace"
+        }
+        set escaped 0
+        foreach char [split $line ""] {
+            if {$escaped} {
+                set escaped 0
+            } elseif {$char eq "\\"} {
+                set escaped 1
+            } elseif {$char eq "\{"} {
+                incr depth
+            } elseif {$char eq "\}"} {
+                incr depth -1
+                if {$depth < 0} {
+                    error "$schematic line $number: closing brace with none open"
+                }
+            }
+        }
+    }
+    if {$depth != 0} {
+        error "$schematic: $depth brace(s) left open at the end"
+    }
+}
+
+# Netlists one leaf with xschem and refuses the result on an unclosed brace,
+# an xschem error or message, a missing symbol, a missing .subckt line, or a net that xschem
 # named itself (net1, net2, ...), which is what a broken wire or a syntax
 # error in the schematic leaves behind.
 proc netlist_leaf {schematic folder rcfile} {
@@ -20,6 +55,7 @@ proc netlist_leaf {schematic folder rcfile} {
             error "missing $path"
         }
     }
+    brace_check $schematic
     set cell [file rootname [file tail $schematic]]
     set folder [file normalize $folder]
     set output [file join $folder $cell.spice]

@@ -34,9 +34,13 @@ proc spice::send {session_name text} {
     variable marker
     upvar 1 $session_name session
     set channel [dict get $session channel]
-    puts $channel $text
-    puts $channel "echo $marker"
-    flush $channel
+    if {[catch {
+        puts $channel $text
+        puts $channel "echo $marker"
+        flush $channel
+    } message]} {
+        error "ngspice ended during '$text' ($message, see [dict get $session log])"
+    }
 }
 
 # Waits for the command sent last and returns its output lines, raising an

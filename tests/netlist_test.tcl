@@ -27,22 +27,22 @@ proc unchanged {text} {
     return $text
 }
 
-# Drops the closing brace of the first net label on a device pin, as a slip
-# of the editor would.
-proc drop_brace {text} {
-    if {![regexp -indices {C \{lab_(?:pin|wire)\.sym\}[^\n]*lab=[^\}]*(\})} $text -> brace]} {
-        error "the leaf has no net label"
+# Drops the closing brace at the end of the first record that matches
+# pattern, as a slip of the editor would.
+proc drop_brace {pattern text} {
+    if {![regexp -indices "\n${pattern}\[^\n\]*(\\\})\n" $text -> brace]} {
+        error "the leaf has no record matching $pattern"
     }
     lassign $brace close
     return [string replace $text $close $close]
 }
 
-# Drops the first net label on a device pin, leaving that pin on no net.
-proc drop_label {text} {
+# Drops the first record that matches pattern.
+proc drop_record {pattern text} {
     set lines [split $text \n]
-    set index [lsearch -regexp $lines {^C \{lab_(pin|wire)\.sym\}}]
+    set index [lsearch -regexp $lines "^$pattern"]
     if {$index < 0} {
-        error "the leaf has no net label to drop"
+        error "the leaf has no record matching $pattern"
     }
     return [join [lreplace $lines $index $index] \n]
 }
@@ -57,18 +57,24 @@ test::case "a copy of a leaf netlists with every net named" {
     }
 }
 
-test::case "a schematic with a missing brace is refused" {
-    test::fails "*ring.sch*" {
-        netlist_leaf [leaf_copy brace drop_brace] [file join $scratch brace out] $rcfile
+test::case "a device record with a missing brace is refused" {
+    test::fails "*record inside an unclosed brace*" {
+        netlist_leaf [leaf_copy device {drop_brace {C \{sky130_fd_pr/}}] [file join $scratch device out] $rcfile
     }
-    if {[file exists [file join $scratch brace out ring.spice]]} {
-        error "the refused netlist was left under its own name"
+    if {[file exists [file join $scratch device out ring.spice]]} {
+        error "a netlist was left under its own name"
     }
 }
 
-test::case "a pin left on no net is refused as an automatically named net" {
+test::case "a wire record with a missing brace is refused" {
+    test::fails "*record inside an unclosed brace*" {
+        netlist_leaf [leaf_copy wire {drop_brace {N }}] [file join $scratch wire out] $rcfile
+    }
+}
+
+test::case "a wire taken out is refused as an automatically named net" {
     test::fails "*automatically named nets: net*" {
-        netlist_leaf [leaf_copy label drop_label] [file join $scratch label out] $rcfile
+        netlist_leaf [leaf_copy open {drop_record {N }}] [file join $scratch open out] $rcfile
     }
 }
 
