@@ -3,18 +3,23 @@ startup bench: bias chain settling after a supply ramp
 * startup.sp: PTAT and IOSC settling from a zero supply
 * ----------------------------------------------------------------------------
 * The bias chain as in the macro: ptat and ctat summed into the DAC's diode,
-* the regulator giving VTAP and taking IREG, and IOSC into the ring's input
-* device. RUN comes 5 us after the ramp ends, drops for 1 us at 40 us and
-* rises again. benches/startup_post.tcl reads the waveforms.
+* the regulator taking IREG and feeding the rail to ctat and the ring load,
+* and IOSC into the ring's input device. RUN comes 5 us after the ramp ends,
+* drops for 1 us at 40 us and rises again. At 60 us the supply dips to 0.8 V
+* for 10 us with RUN high; RUN comes from buffers on the same supply, so it
+* dips with it as the wake-up gate's output would. The 1 ms ramp ends before
+* its dip. benches/startup_post.tcl reads the waveforms.
 
 .include spice/core.spice
 
 .param tramp = 10u
 .param trun  = {tramp + 5u}
+.param tdip  = {tramp + 50u}
+.param vdip  = 0.8
 
 * supplies
-vdd     vdd     0  pwl(0 0 {tramp} {vdd})
-vdrv    vdrv    0  pwl(0 0 {tramp} {vdd})
+vdd     vdd     0  pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+11u} {vdip} {tdip+12u} {vdd})
+vdrv    vdrv    0  pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+11u} {vdip} {tdip+12u} {vdd})
 vref_source vref_source 0 {vref}
 rref    vref_source vref 5k
 
@@ -37,8 +42,8 @@ xbuf_freq1 0      0 0 vdrv vdrv freq1 sky130_fd_sc_hd__buf_2
 xbuf_freq0 0      0 0 vdrv vdrv freq0 sky130_fd_sc_hd__buf_2
 
 * bias chain
-xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 iptat ireg irep ptat
-xctat      vdd 0 run vtap irep isum ctat
+xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 iptat ireg ptat
+xctat      vrail 0 run isum ctat
 xregulator vdd 0 vref run runb ireg vrail vtap regulator
 xdac       vdd 0 run runb freq5 freq4 freq3 freq2 freq1 freq0 isum iosc dac
 vsense_ptat isum iptat 0
@@ -53,16 +58,16 @@ rload vrail 0 700k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(run) i(vsense_ptat) i(vsense_iosc)
+save v(run) v(vdd) i(vsense_ptat) i(vsense_iosc)
 
-* 10 us ramp
-tran 10n 60u 0 50n
-wrdata startup_ramp_10us.txt v(run) i(vsense_ptat) i(vsense_iosc)
+* 10 us ramp, re-enable and supply dip
+tran 10n 100u 0 50n
+wrdata startup_ramp_10us.txt v(run) v(vdd) i(vsense_ptat) i(vsense_iosc)
 
 * 1 ms ramp
 alterparam tramp = 1m
 reset
 tran 10n 1.05m 0 1u
-wrdata startup_ramp_1ms.txt v(run) i(vsense_ptat) i(vsense_iosc)
+wrdata startup_ramp_1ms.txt v(run) v(vdd) i(vsense_ptat) i(vsense_iosc)
 .endc
 .end

@@ -6,8 +6,8 @@
 + FREQ5 FREQ4 FREQ3 FREQ2 FREQ1 FREQ0 CLK
 
 * bias
-xptat VDD VSS RUN RUNB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISUM IREG IREP ptat
-xctat VDD VSS RUN VTAP IREP ISUM ctat
+xptat VDD VSS RUN RUNB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISUM IREG ptat
+xctat VRAIL VSS RUN ISUM ctat
 
 * rail
 xregulator VDD VSS VREF RUN RUNB IREG VRAIL VTAP regulator
@@ -22,9 +22,7 @@ xgate VDD VSS EN PORB CLKR CLK RUN RUNB wake_gate
 * wire loads
 cw_isum  ISUM  VSS 20f
 cw_ireg  IREG  VSS 10f
-cw_irep  IREP  VSS 10f
-cw_vtap  VTAP  VSS 10f
-cw_vrail VRAIL VSS 30f
+cw_vrail VRAIL VSS 35f
 cw_out   OUT   VSS 5f
 cw_outb  OUTB  VSS 5f
 cw_clkr  CLKR  VSS 5f
