@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ctat.sch: replica-biased strong-inversion CTAT current} -400 -900 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+ctat.sch: replica-biased strong-inversion CTAT current
+------------------------------------------------------------} -400 -1000 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=VRAIL}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=RUN}

@@ -274,18 +274,18 @@ N -220 -330 -20 -330 {}
 T {RUN low: mirror off, diodes pulled down} -380 -300 0 0 0.2 0.2 {}
 T {Start-up: MSN holds kick low while the loop conducts. With RUN high and} 2900 -640 0 0 0.2 0.2 {}
 T {the loop dead, MSU pulls kick up and MS2 pulls pg down, at any time.} 2900 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 -400 0 0 {name=MSU[2:0] L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 -430 0 1 {name=l113 sig_type=std_logic lab=VDD,su[1:0]}
-C {lab_pin.sym} 2960 -370 0 1 {name=l114 sig_type=std_logic lab=su[1:0],kick}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -400 0 0 {name=MSU[3:0] L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2960 -430 0 1 {name=l113 sig_type=std_logic lab=VDD,su[2:0]}
+C {lab_pin.sym} 2960 -370 0 1 {name=l114 sig_type=std_logic lab=su[2:0],kick}
 C {lab_pin.sym} 2960 -400 0 1 {name=l115 sig_type=std_logic lab=VDD}
 N 2920 -400 2900 -400 {}
 N 2900 -400 2900 -600 {}
 N 2900 -600 400 -600 {}
 N 400 -600 400 -60 {}
 N 400 -60 360 -60 {}
-T {3 in series: weak pull-up, full drive with ng low,} 2800 -460 0 0 0.2 0.2 {}
+T {4 in series: weak pull-up, full drive with ng low,} 2800 -460 0 0 0.2 0.2 {}
 T {tens of nA with the loop running} 2800 -445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -200 0 0 {name=MSN L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -200 0 0 {name=MSN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 -170 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2960 -200 0 1 {name=l117 sig_type=std_logic lab=VSS}
 T {senses the loop, strong against MSU} 2800 -160 0 0 0.2 0.2 {}
