@@ -6,6 +6,7 @@ regulator loop gain
 * The feedback tap is inside the cell, so the loop is not cut. The return ratio
 * comes from the closed loop instead: with the reference driven, FB/VREF is
 * T/(1+T), which holds for an OTA that answers only the difference of its inputs.
+* The OTA's own gain is the pass gate over the input difference at 0.1 Hz.
 
 * ---------------------------------------------------------------- supplies and drive
 vsupply vdd    0     {vdd}
@@ -19,7 +20,7 @@ iload   vrail  0     0
 * ---------------------------------------------------------------- device under test
 xdut vdd 0 vref run runb ireg vrail vtap regulator
 
-.save v(vref) v(xdut.fb)
+.save v(vref) v(xdut.fb) v(xdut.gate)
 
 .control
 set num_threads=1
@@ -33,6 +34,7 @@ foreach load 0 3
   let loop    = ratio/(1 - ratio)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
+  let ota     = db(v(xdut.gate)/(v(vref) - v(xdut.fb)))
 
   let unity = -1
   meas ac unity when loop_db=0 fall=1
@@ -41,8 +43,9 @@ foreach load 0 3
     let phase_margin_deg = 180 + phase
     let unity_gain_khz   = unity/1e3
     let dc_gain_db       = loop_db[0]
+    let ota_gain_db      = ota[0]
     echo "load_ua = $load"
-    print phase_margin_deg dc_gain_db unity_gain_khz
+    print phase_margin_deg dc_gain_db ota_gain_db unity_gain_khz
   else
     echo "no unity-gain crossing at load $load"
   end
