@@ -17,12 +17,12 @@ C {ipin.sym} -600 320 0 0 {name=p9 lab=FREQ1}
 C {ipin.sym} -600 360 0 0 {name=p10 lab=FREQ0}
 C {iopin.sym} -600 400 0 0 {name=p11 lab=ISUM}
 C {opin.sym} -600 440 0 0 {name=p12 lab=IOSC}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MDIODE[39:0] L=4 W=42.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MDIODE[25:0] L=4 W=42.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ISUM}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=ISUM}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {summing diode, 850 units of W/L at L=4: 3.36 uA gives 0.6 uA at code 32} 60 40 0 0 0.25 0.25 {}
+T {summing diode, 552 units of W/L at L=4: 3.09 uA gives 0.85 uA at code 32} 60 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MBASE[9:0] L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=ISUM}
@@ -227,12 +227,12 @@ C {lab_pin.sym} 240 1120 0 0 {name=l138 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 280 1150 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 1120 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {about 50 uA: slews the 50 pF gate line by 0.9 V in about 1 us} 320 1160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1120 0 0 {name=MDETECT L=4 W=320 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1120 0 0 {name=MDETECT L=4 W=490 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1090 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 1120 0 0 {name=l142 sig_type=std_logic lab=ISUM}
 C {lab_pin.sym} 540 1150 0 1 {name=l143 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 540 1120 0 1 {name=l144 sig_type=std_logic lab=VDD}
-T {detector, W/L 80 at the diode's length: trips near the diode's own current density} 580 1160 0 0 0.25 0.25 {}
+T {detector, W/L 122 at the diode's length: trips near the diode's own current density} 580 1160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1120 0 0 {name=MREF1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1090 0 1 {name=l145 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 760 1120 0 0 {name=l146 sig_type=std_logic lab=BOOST}
