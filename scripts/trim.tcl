@@ -11,7 +11,7 @@ namespace eval trim {
     variable en_delay     0.5e-6
     variable settle       3.5e-6
     variable settle_turns 2
-    variable ramp_settle  12e-6
+    variable ramp_settle  30e-6
     variable periods      4
     variable max_step     50e-9
     variable period_guess 1.6e-6
