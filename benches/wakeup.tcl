@@ -6,29 +6,34 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts figures.tcl]
 
-# ---------------------------------------------------------------- timing
-# Supply ramp from zero, then three wake-ups: the first after the ramp, the
-# second 2 us after a disable (about 1 us after RUN falls), the third after
-# a sleep longer than the rail divider's time constant. The awake times
-# differ by about a third of a period, so that EN falls at three phases of
-# CLKR. A mismatch sample wakes once after the ramp, since only its duty
-# cycle is judged. Each pair is an EN rise time and an awake time.
-set ramp          5e-6
-set wakes         {{7e-6 16e-6} {25e-6 16.35e-6} {71e-6 16.7e-6}}
-set sample_wakes  {{7e-6 16e-6}}
-set forced_wakes  {{7e-6 16e-6}}
-set tail          4e-6
-set runt_width    0.3e-6
+# ---------------------------------------------------------------- runs
+# The macro is woken at the code pairs that give the lowest and the highest
+# frequency that it can hold: the longest PTAT resistor with the DAC at
+# zero, and the shortest with the DAC at full scale. Every trimmed part lies
+# between them. Each run ramps the supply from zero and then wakes the macro
+# at each {EN rise, awake time} pair. The slow pair wakes once, with room for
+# ten periods near 0.4 MHz. The fast pair wakes after the ramp, 2 us after a
+# disable (about 1 us after RUN falls) and after a sleep longer than the rail
+# divider's time constant; its awake times differ by about a third of a
+# period, so that EN falls at three phases of CLKR. A last run at the fast
+# pair starts the gate's registers and the shifter's latch at 1. A mismatch
+# sample wakes once at each pair, since only its duty cycle is judged.
+set ramp 5e-6
+set tail 4e-6
+set runt_width 0.3e-6
+set runs {
+    slow   {31 0}  {{7e-6 30e-6}}                                    0
+    fast   {0 63}  {{7e-6 16e-6} {25e-6 16.35e-6} {71e-6 16.7e-6}}  0
+    forced {0 63}  {{7e-6 16e-6}}                                    1
+}
+set sample_runs {
+    slow   {31 0}  {{7e-6 30e-6}}  0
+    fast   {0 63}  {{7e-6 16e-6}}  0
+}
 
 # A CLK rise that starts more than this after EN falls is late: the bound on
 # the gate's CLKR-to-CLK delay at the slow corner.
-set aperture      2e-9
-
-# ---------------------------------------------------------------- codes
-# The pairs that give the lowest and the highest frequency the part can
-# hold: the longest PTAT resistor with the DAC at zero, and the shortest
-# with the DAC at full scale. Every trimmed part lies between them.
-set code_pairs {slow {31 0} fast {0 63}}
+set aperture 2e-9
 
 proc en_pwl {wakes} {
     set points "0 0"
@@ -122,7 +127,7 @@ proc clock_delay_ns {table vdd} {
 
 # ---------------------------------------------------------------- main
 proc main {} {
-    global env root folder ramp wakes sample_wakes forced_wakes tail runt_width aperture code_pairs
+    global env root folder ramp runs sample_runs tail runt_width aperture
     set folder $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
     set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
@@ -133,31 +138,21 @@ proc main {} {
     set runts 0
     set late 0
 
-    dict for {label codes} $code_pairs {
+    foreach {name codes times forced} [expr {$sample ? $sample_runs : $runs}] {
         lassign $codes trim_code freq_code
-
-        # wake-ups from a clean ramp, and one with the registers and the
-        # shifter latch starting at 1, at the slow pair only, since the
-        # power-on reset does not depend on the codes
-        set runs [list $label [expr {$sample ? $sample_wakes : $wakes}] 0]
-        if {!$sample && $label eq "slow"} {
-            lappend runs forced $forced_wakes 1
-        }
-        foreach {name times forced} $runs {
-            set deck [file join $folder wake_$name.sp]
-            write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $times] $forced
-            lassign [lindex $times end] last awake
-            set stop [expr {$last + $awake + $tail}]
-            set table [run_wake $deck [file join $folder ngspice_$name.log] $stop $folder]
-            set result [figures::wake $table $vdd [llength $times] $runt_width 5 $aperture]
-            lappend wake_times {*}[dict get $result wake_us]
-            lappend duties {*}[dict get $result duty_pct]
-            lappend first_periods {*}[dict get $result first_period_pct]
-            lappend delays [clock_delay_ns $table $vdd]
-            incr runts [dict get $result runts]
-            incr late [dict get $result late_edges]
-            puts [format "wake_us_$name = %.4f" [tcl::mathfunc::max {*}[dict get $result wake_us]]]
-        }
+        set deck [file join $folder wake_$name.sp]
+        write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $times] $forced
+        lassign [lindex $times end] last awake
+        set stop [expr {$last + $awake + $tail}]
+        set table [run_wake $deck [file join $folder ngspice_$name.log] $stop $folder]
+        set result [figures::wake $table $vdd [llength $times] $runt_width 5 $aperture]
+        lappend wake_times {*}[dict get $result wake_us]
+        lappend duties {*}[dict get $result duty_pct]
+        lappend first_periods {*}[dict get $result first_period_pct]
+        lappend delays [clock_delay_ns $table $vdd]
+        incr runts [dict get $result runts]
+        incr late [dict get $result late_edges]
+        puts [format "wake_us_$name = %.4f" [tcl::mathfunc::max {*}[dict get $result wake_us]]]
     }
 
     foreach value $wake_times {
