@@ -20,7 +20,8 @@ source [file join $root scripts figures.tcl]
 # sample wakes once at each pair, since only its duty cycle is judged.
 set ramp 5e-6
 set tail 4e-6
-set runt_width 0.3e-6
+# A high phase shorter than this fraction of the settled period is a runt.
+set runt_fraction 0.3
 set runs {
     slow   {31 0}  {{7e-6 30e-6}}                                    0
     fast   {0 63}  {{7e-6 16e-6} {25e-6 16.35e-6} {71e-6 16.7e-6}}  0
@@ -127,7 +128,7 @@ proc clock_delay_ns {table vdd} {
 
 # ---------------------------------------------------------------- main
 proc main {} {
-    global env root folder ramp runs sample_runs tail runt_width aperture
+    global env root folder ramp runs sample_runs tail runt_fraction aperture
     set folder $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
     set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
@@ -145,7 +146,7 @@ proc main {} {
         lassign [lindex $times end] last awake
         set stop [expr {$last + $awake + $tail}]
         set table [run_wake $deck [file join $folder ngspice_$name.log] $stop $folder]
-        set result [figures::wake $table $vdd [llength $times] $runt_width 5 $aperture]
+        set result [figures::wake $table $vdd [llength $times] $runt_fraction 5 $aperture]
         lappend wake_times {*}[dict get $result wake_us]
         lappend duties {*}[dict get $result duty_pct]
         lappend first_periods {*}[dict get $result first_period_pct]

@@ -155,3 +155,95 @@ Fix
    None at the solver: every simulation keeps reltol=1e-4, which cost 67 s
    against 43 s for that 12 us run. The trim points are cut in length
    instead, by starting from the running operating point.
+
+9. Ring ran with RUN low at -40 C
+=================================
+
+Failure
+   With the ring redrawn for a larger MIM share and smaller inverters, the
+   ring bench raised RUN after the rail and found the ring already running
+   at -40 C.
+
+Cause
+   The hold device, a pfet_01v8 of W=0.42 and L=1 that pulls the first node
+   to VRAIL while RUN is low, was weaker than the starved NMOS at IOSC at
+   -40 C, so the held node never reached the rail.
+
+Fix
+   The hold device is a pfet_01v8_lvt of W=1 and L=0.35. With RUN high its
+   gate sits 0.6 V above VRAIL, so it stays off. hold_swing_mv is 0 and the
+   restart takes 0.9 to 1.2 us at every corner (ring bench).
+
+10. Ring slope spread over the corners
+======================================
+
+Failure
+   At fixed IOSC the ring's end-to-end slope is +1.4% at tt but +8.0% at
+   ss_cold and -4.4% at ff_hot, a spread of 12.4 points, and it bows by 1.4
+   to 1.9% (ring bench, schematic).
+
+Cause
+   The slope follows the NMOS corner alone: ss matches sf and ff matches fs.
+   About 40 five-corner sizing runs (inverter widths and lengths, regular
+   and lvt devices, source sizes and position, MIM of 7 to 10 um with IOSC
+   of 0.8 to 1.4 uA) left about 12 points and a 1.4 to 2.0% bow in every
+   variant. The mechanism was not isolated.
+
+Fix
+   None in the ring. The whole circuit absorbs it: at TRIM 16 and FREQ 32
+   its slope is -0.5% at tt and -6.0% at ff_hot, and the trim finds TRIM 15,
+   28 and 5 at tt, ss_cold and ff_hot, each with a drift within 0.35%. The
+   price is frequency, below.
+
+11. Corners out of the DAC's reach
+==================================
+
+Failure
+   After each corner's own trim, ss_cold ends at TRIM 28 and FREQ 63 with
+   0.821 MHz and ff_hot at TRIM 5 and FREQ 0 with 1.197 MHz (trim bench,
+   schematic, signoff sim on 2026-12-23).
+
+Cause
+   At TRIM 16 and FREQ 32 the frequency is 0.76 to 0.78 MHz at ss_cold and
+   1.28 MHz at ff_hot against 1.01 MHz at tt: ISUM moves -12% and +15% with
+   the corner, and the ring's frequency per current -13% and +12% with the
+   MIM and threshold corners. The TRIM that restores each corner's slope
+   then moves the frequency another -9% and +15%, because a code changes the
+   PTAT current at 27 C. The DAC spans -21% to +20% about code 32.
+
+Fix
+   Not closed. A TRIM that moves current between the PTAT and CTAT outputs
+   at equal 27 C unit currents would remove the second term; with it the
+   corners would still need about -6% and +2% beyond the DAC, so the ISUM
+   corner spread must shrink as well.
+
+12. Settled trim points at the slow corner
+==========================================
+
+Failure
+   At ss_cold the trim point started from the running operating point read
+   0.15% low against the same point settled from a supply ramp, where the
+   check allows 0.02%, and the ramp point itself, 12 us after EN, read 2.4%
+   low.
+
+Cause
+   At ss_cold the rail and the bias settle with a time constant near 3 us.
+   The operating point holds the ring still, so the rail carries less load
+   than when the ring runs, and the first microseconds after the ring
+   starts disturb it. The ramp point was not yet settled at all.
+
+Fix
+   The ramp point now settles for 30 us. The settled point's 3.5 us is not
+   enough at ss_cold; see the trim_start row in signoff/pending.
+
+13. Wake-up windows too short at the slowest codes
+==================================================
+
+Failure
+   With the new TRIM range the slowest code pair (TRIM 31, FREQ 0) runs
+   near 0.67 MHz at tt and slower at ss_cold, and the 16 us awake windows
+   held too few released periods: the wakeup bench stopped with an error.
+
+Fix
+   The slow pair wakes once with a 30 us window; the fast pair keeps the
+   three wake-ups and the forced-register run.

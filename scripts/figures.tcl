@@ -9,12 +9,13 @@ namespace eval figures {}
 # ---------------------------------------------------------------- wake-up
 # Wake-up time, duty cycle of the first periods and runt count from a run
 # with v(clk) and v(en). Every EN rise must be followed by a released edge.
-# A pulse narrower than runt_width, one that stays below 90% of vdd, and any
-# pulse that starts before the first EN rise count as runts. A CLK rise that
+# A pulse narrower than runt_fraction of the shortest settled period, one
+# that stays below 90% of vdd, and any pulse that starts before the first EN
+# rise count as runts. A CLK rise that
 # starts more than aperture seconds after EN falls is a late edge. The first
 # released period is compared with the mean of the last three periods
 # before EN falls, or before the run ends.
-proc figures::wake {table vdd expected_enables runt_width periods aperture} {
+proc figures::wake {table vdd expected_enables runt_fraction periods aperture} {
     set times  [measure::column $table time]
     set clock  [measure::column $table v(clk)]
     set enable [measure::column $table v(en)]
@@ -29,6 +30,7 @@ proc figures::wake {table vdd expected_enables runt_width periods aperture} {
     set wake_us {}
     set duty_pct {}
     set first_period_pct {}
+    set shortest ""
     foreach start $en_rises {
         set released [measure::after $clock_rises $start]
         set first [lindex $released 0]
@@ -54,6 +56,9 @@ proc figures::wake {table vdd expected_enables runt_width periods aperture} {
         set first_period [expr {[lindex $awake 1] - [lindex $awake 0]}]
         set settled [expr {([lindex $awake end] - [lindex $awake end-3]) / 3.0}]
         lappend first_period_pct [measure::deviation_pct $first_period $settled]
+        if {$shortest eq "" || $settled < $shortest} {
+            set shortest $settled
+        }
     }
 
     set late 0
@@ -66,6 +71,7 @@ proc figures::wake {table vdd expected_enables runt_width periods aperture} {
     }
 
     set pulses [measure::pulses $times $clock [expr {0.1 * $vdd}] 0 [lindex $times end]]
+    set runt_width [expr {$runt_fraction * $shortest}]
     set runts [llength [measure::runts $pulses [expr {0.9 * $vdd}] $runt_width]]
     foreach pulse $pulses {
         if {[lindex $pulse 0] < [lindex $en_rises 0]} {
