@@ -116,3 +116,187 @@ the README gives, unless another run is named.
        iosc_restart_us 5.17 us at tt (signoff sim, 2026-12-22). wakeup
        bench, second wake-up 2 us after EN falls and third after 30 us:
        worst wake_us, duty_pct and runt_count as above at every corner.
+
+
+Review of the first whole circuit
+=================================
+
+The first whole circuit on the schematic was reviewed by reading its
+schematics, netlists and benches and by simulations outside CI, and the
+plan was revised. The table keeps each finding with the test or run that
+covers it now. Figures are from the schematic; the runs are named in each
+row, and "CI" means the sign-off run inside `.ci/run` whose date and
+commit the README gives.
+
+.. list-table:: Findings on the first whole circuit
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - V1
+     - The ring's frequency per current follows the threshold corner and
+       falls 20% from -40 to 85 C, because its swing moves with the
+       inverter thresholds and its wide lvt PMOS leaks up to 2 uA at 85 C.
+     - high
+     - Inverters lvt 4/0.5 (NMOS) and 1/1 (PMOS), 7 by 7 um MIM, IOSC
+       0.86 uA for 1 MHz. Frequency per current within -2.6 to 0% of tt at
+       ss, ff, sf and fs with typical passives; slope +1.4% at tt; inverter
+       leakage at most 1.8% of IOSC (fs, 85 C). The MIM share is 71 to 79%,
+       short of 85%, and the slope still spreads over 12.4 points (Digwake
+       design failures, section 10).
+     - ring bench at the three corners in CI (rows ring_slope,
+       ring_leakage, ring_mim_share, ring_hold, ring_restart); sf and fs
+       from a copied deck, once, outside CI.
+   * - V2
+     - The CTAT replica is fed from a copy of the trimmed PTAT current, so
+       TRIM never moves the PTAT to CTAT ratio.
+     - high
+     - The replica sits in a res_high_po string of its own on VRAIL and
+       carries the whole string current, so no TRIM-dependent current loads
+       it. ICTAT moves 0.10% over TRIM 0 to 31 at every corner.
+     - ctat bench at the three corners (signoff sim, outside CI).
+   * - V3
+     - Corners and mismatch samples cannot be trimmed: the slope at TRIM 16
+       spreads over about +-7 points against a TRIM reach of 3.6 to 6.8
+       points.
+     - high
+     - TRIM moves the PTAT share with a resistor group and an equal mirror
+       group per bit, a reach of about +-7.5 points at 0.45 to 0.57 points
+       a code. Every corner now finds a zero-slope code inside the range
+       (TRIM 15, 28 and 5). Not closed for frequency: ss_cold and ff_hot end
+       at FREQ 63 and 0 (Digwake design failures, section 11). The
+       crossings and the 20 fresh seeds were not run.
+     - trim bench at every corner and mismatch sample in CI.
+   * - V4
+     - Diode and base at L=4 and units at L=20, so the slope was said to
+       depend on the held FREQ code.
+     - medium
+     - Not changed. With the base at L=20 the span about code 32 differed
+       by 2.1 and 2.4 points between -40 and 85 C, against 0.4 and 0.8 with
+       the base at L=4 (dac bench at tt, first ring, outside CI), because
+       the ring's frequency is not proportional to its current. The test is
+       not rerun on the present ring.
+     - dac bench with --at temp=-40,85 at tt, signoff sim, 2026-12-23.
+   * - V5
+     - The sign-off runs at reltol 1e-4 because the gate's registers
+       flipped at the default; the cause was not separated from numerics.
+     - medium
+     - CLKR now reaches the clock pins in 0.3 to 0.8 ns with no extra
+       transition (shifter bench). At the default reltol the ring's period
+       itself moved by 0.32% (Digwake design failures, section 8), so every
+       simulation keeps 1e-4, and the figures were not compared further.
+     - shifter bench at the three corners; one trim point at both
+       tolerances, outside CI.
+   * - V6
+     - The pass device sat at the triode edge at ss_cold and 1.62 V.
+     - medium
+     - Pass pfet 2.5/2, lvt input pair 0.6/20, cascaded mirror load.
+       Rail within -3.5 to +3.4 mV over 1.62 to 1.98 V at 3 uA at every
+       corner. Not met with no load at ff_hot (+12.6 mV), a load the macro
+       never presents, since the CTAT string alone draws 0.26 uA.
+     - regulator_line and regulator_loop at the three corners, signoff
+       sim, outside CI for regulator_line.
+   * - V7
+     - The PTAT start-up fires once per RUN; the POR releases between 1.0
+       and 1.69 V and does not re-arm at -40 C.
+     - medium
+     - The start-up now re-arms whenever the loop current is low with RUN
+       high: a 0.8 V dip for 10 us restarts IPTAT in 0.9 to 1.4 us.
+       POR: see the supply_dip bench and signoff/pending.
+     - startup bench (ptat_dip_recover_us) at the three corners in CI.
+   * - V8
+     - The dac bench fed the core from an ideal rail and ISUM.
+     - low
+     - The dac bench feeds the core from the macro's own ptat, ctat and
+       regulator at TRIM 16.
+     - dac bench at every corner and mismatch sample in CI.
+   * - V9
+     - CI took 7.7 CPU-hours; the wake-up bench repeated a trim search.
+     - medium
+     - Trim points start from the running operating point, with one
+       point at each corner checked against a supply ramp; the wake-up
+       bench wakes at the slowest and fastest code pairs with no search;
+       the main job runs tt alone and prints each point.
+     - .ci/run timed with /usr/bin/time (README, section 6).
+   * - V10
+     - With EN falling while CLK is low, one more whole CLK pulse came out
+       after EN fell.
+     - medium
+     - The release is a latch transparent while CLKR is low, so EN low
+       clears it at once during a low phase.
+     - wakeup bench at the three corners in CI: late_edge_count 0 over
+       three phases of EN's fall, CLKR-to-CLK delay 0.43 to 1.04 ns.
+   * - V11
+     - The first released period was 10.7% short, because IOSC was still
+       settling at the release.
+     - medium
+     - Not closed; see signoff/pending.
+     - wakeup bench, first_period_pct, at the three corners in CI.
+   * - V12
+     - The schematics were grids with a label on every pin, and a missing
+       brace silently renamed a net.
+     - medium
+     - ptat, ctat, regulator, ring and shifter are redrawn with wires. The
+       netlister refuses an xschem error, a record inside an unclosed
+       brace and any automatically named net.
+     - make check: broken copies of ring.sch are refused.
+
+Review of the revised plan
+==========================
+
+.. list-table:: Findings on the revised plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - P1
+     - Diode, base and units all at L=20 would make the DAC's gate line
+       about 270 pF and its settling about 10 us.
+     - high
+     - The diode and base stay at L=4 (see V4), so the line keeps about
+       20,000 um2 of gate. The line's settling is part of V11.
+     - startup bench, iosc_settle_us, at the three corners in CI.
+   * - P2
+     - With a fixed-overdrive CTAT current the sum bows about 2%, over the
+       1.5% allowance, and VTAP moves under the replica's current.
+     - high
+     - The replica carries the whole string current, so the tap is stiff
+       by construction. ICTAT slopes -22% and bows -2.2%; at TRIM 16 the
+       sum bows -1.3%, against the ring's +1.4 to +1.9%, and the whole
+       circuit bows +0.04% at tt and -0.42% at ff_hot at TRIM 16 and FREQ
+       32.
+     - ctat bench; trim bench drift_pct at every corner in CI.
+   * - P3
+     - No gate of flip-flops alone meets "no CLK edge after EN falls";
+       the rule needs an aperture.
+     - medium
+     - Release latch transparent while CLKR is low; a late edge is one
+       that starts more than 2 ns after EN falls.
+     - wakeup bench, late_edge_count, at the three corners in CI. The
+       gate bench that disables on both sides of the aperture in Icarus
+       is not built yet.
+   * - P4
+     - The spread row and the TRIM side-effect row contradicted each
+       other.
+     - medium
+     - The spread is judged on each corner's own codes. Both codes inside
+       3 to 28 and 3 to 60 are met for TRIM (15, 28, 5) but not for FREQ
+       at ss_cold (63) and ff_hot (0).
+     - trim bench at every corner in CI; the crossings were not run.
+   * - P5
+     - The trim bench alone would take 2.7 to 4.4 CPU-hours.
+     - medium
+     - A trim point from the running operating point with a 3.5 us settle
+       and a 50 ns maximum step costs 35 to 45 s of CPU on the schematic;
+       one point at each corner is compared with a point settled for 30 us
+       after a supply ramp. The extracted core is not drawn yet.
+     - trim bench, start_check_pct, at each corner in CI (row
+       trim_start).
