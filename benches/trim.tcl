@@ -80,6 +80,7 @@ proc main {} {
 
     set cache [dict create]
     lassign [trim::search cache bench_point] trim_code freq_code
+    set slope_mid [expr {100.0 * [trim::slope cache bench_point $trim::trim_mid]}]
     set figures [trim::sweep cache bench_point $trim_code $freq_code]
 
     # The held-code point at 27 C once more from a supply ramp, against the
@@ -95,6 +96,7 @@ proc main {} {
     }
     close $record
 
+    puts [format "slope_mid_pct = %.4f" $slope_mid]
     puts "trim_code = $trim_code"
     puts "freq_code = $freq_code"
     puts [format "freq_mhz = %.6f" [dict get $figures freq_mhz]]

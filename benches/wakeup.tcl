@@ -92,11 +92,19 @@ proc write_wake_deck {path trim_code freq_code ramp en_source forced} {
     close $handle
 }
 
-proc run_wake {deck log stop folder} {
+# A wake-up run is started and later finished, so that the runs can go side
+# by side on several ngspice sessions.
+proc start_wake {deck log stop} {
     set session [spice::start $deck $log]
     spice::command session "option temp=$::env(SIGNOFF_TEMP)"
-    spice::command session "tran 2n $stop 0 50n uic"
-    set file [file join $folder wake.txt]
+    set analysis "tran 2n $stop 0 50n uic"
+    spice::send session $analysis
+    return [list $session $analysis]
+}
+
+proc finish_wake {job file} {
+    lassign $job session analysis
+    spice::collect session $analysis
     file delete $file
     spice::command session "set wr_singlescale"
     spice::command session "set wr_vecnames"
@@ -126,6 +134,25 @@ proc clock_delay_ns {table vdd} {
     return [expr {$worst * 1e9}]
 }
 
+# Finishes the started runs and adds their figures up.
+proc finish_runs {pending_name vdd} {
+    global folder runt_fraction aperture
+    upvar 1 $pending_name pending wake_times wake_times duties duties \
+        first_periods first_periods delays delays runts runts late late
+    foreach {name enables job} $pending {
+        set table [finish_wake $job [file join $folder wake_$name.txt]]
+        set result [figures::wake $table $vdd $enables $runt_fraction 5 $aperture]
+        lappend wake_times {*}[dict get $result wake_us]
+        lappend duties {*}[dict get $result duty_pct]
+        lappend first_periods {*}[dict get $result first_period_pct]
+        lappend delays [clock_delay_ns $table $vdd]
+        incr runts [dict get $result runts]
+        incr late [dict get $result late_edges]
+        puts [format "wake_us_$name = %.4f" [tcl::mathfunc::max {*}[dict get $result wake_us]]]
+    }
+    set pending {}
+}
+
 # ---------------------------------------------------------------- main
 proc main {} {
     global env root folder ramp runs sample_runs tail runt_fraction aperture
@@ -139,22 +166,27 @@ proc main {} {
     set runts 0
     set late 0
 
+    # One session unless DIGWAKE_WORKERS asks for more, which runs the
+    # wake-up runs side by side.
+    set workers 1
+    if {[info exists env(DIGWAKE_WORKERS)]} {
+        set workers $env(DIGWAKE_WORKERS)
+        if {![string is integer -strict $workers] || $workers < 1} {
+            error "DIGWAKE_WORKERS must be a whole number of at least 1, not '$workers'"
+        }
+    }
+    set pending {}
     foreach {name codes times forced} [expr {$sample ? $sample_runs : $runs}] {
         lassign $codes trim_code freq_code
         set deck [file join $folder wake_$name.sp]
         write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $times] $forced
         lassign [lindex $times end] last awake
         set stop [expr {$last + $awake + $tail}]
-        set table [run_wake $deck [file join $folder ngspice_$name.log] $stop $folder]
-        set result [figures::wake $table $vdd [llength $times] $runt_fraction 5 $aperture]
-        lappend wake_times {*}[dict get $result wake_us]
-        lappend duties {*}[dict get $result duty_pct]
-        lappend first_periods {*}[dict get $result first_period_pct]
-        lappend delays [clock_delay_ns $table $vdd]
-        incr runts [dict get $result runts]
-        incr late [dict get $result late_edges]
-        puts [format "wake_us_$name = %.4f" [tcl::mathfunc::max {*}[dict get $result wake_us]]]
+        lappend pending $name [llength $times] [start_wake $deck [file join $folder ngspice_$name.log] $stop]
+        if {[llength $pending] / 3 < $workers} continue
+        finish_runs pending $vdd
     }
+    finish_runs pending $vdd
 
     foreach value $wake_times {
         puts [format "wake_us = %.4f" $value]

@@ -5,13 +5,13 @@
 # Runs the trim bench and the wake-up bench at tt side by side through
 # signoff sim, prints each trim point as its simulation finishes, then the
 # codes, the trimmed frequency and the wake-up times. The trim bench runs
-# the points that its search needs together on several ngspice sessions,
-# one thread each.
+# the points that its search needs together, and the wake-up bench its runs,
+# on several ngspice sessions of one thread each.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set config signoff/digwake.toml
 set poll_ms 2000
-set workers 6
+set workers {trim 5 wakeup 3}
 
 proc start_bench {bench log} {
     global config
@@ -51,10 +51,11 @@ proc main {} {
     file mkdir build
     set points [file join $root build signoff digwake.sim.trim spec trim tt points.txt]
     set started [clock milliseconds]
-    set ::env(DIGWAKE_WORKERS) $::workers
+    set ::env(DIGWAKE_WORKERS) [dict get $::workers trim]
     set trim [start_bench trim build/main_trim.log]
-    unset ::env(DIGWAKE_WORKERS)
+    set ::env(DIGWAKE_WORKERS) [dict get $::workers wakeup]
     set wake [start_bench wakeup build/main_wakeup.log]
+    unset ::env(DIGWAKE_WORKERS)
     fconfigure $trim -blocking 0
     fconfigure $wake -blocking 0
 
