@@ -78,7 +78,8 @@ tran 5n 56u 0 50n
 
 * Every measure starts from a sentinel, so that one that finds nothing
 * leaves -1 behind instead of an older value, and the run then stops with
-* an error.
+* an error, except the second release, which a reset that does not re-arm
+* never makes.
 let failed = 0
 
 * ---------------------------------------------------------------- reset release and re-arm
@@ -91,12 +92,19 @@ meas tran release_ramp find v(vdd) when porb_margin=0 rise=1
 meas tran porb_dip max v(xdut.porb) from=32u to=41u
 meas tran release_dip find v(vdd) when porb_margin=0 rise=1 td=41u
 meas tran porb_end find porb_margin at=55u
-if release_ramp < 0 | release_dip < 0 | porb_dip < 0
+* A reset that never falls during the dip is a figure, porb_rearm = 0, and
+* then has no second release to print.
+if release_ramp < 0 | porb_dip < 0
   let failed = 1
 end
 let porb_rearm = (porb_dip lt 0.16) * (porb_end gt 0)
+if porb_rearm > 0 & release_dip < 0
+  let failed = 1
+end
 echo "porb_release_v = $&release_ramp"
-echo "porb_dip_release_v = $&release_dip"
+if porb_rearm > 0
+  echo "porb_dip_release_v = $&release_dip"
+end
 echo "porb_rearm = $&porb_rearm"
 
 * ---------------------------------------------------------------- clock recovery
