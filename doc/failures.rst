@@ -222,19 +222,25 @@ Fix
 
 Failure
    At ss_cold the trim point started from the running operating point read
-   0.15% low against the same point settled from a supply ramp, where the
-   check allows 0.02%, and the ramp point itself, 12 us after EN, read 2.4%
-   low.
+   0.144% low against the same point settled for 30 us after a supply ramp
+   (TRIM 28, FREQ 63, 27 C, 1.8 V), where the check allows 0.02% (trim
+   bench, signoff sim at ss_cold, 2026-12-23). At 12 us after EN the ramp
+   point itself had read 2.4% low.
 
 Cause
-   At ss_cold the rail and the bias settle with a time constant near 3 us.
-   The operating point holds the ring still, so the rail carries less load
-   than when the ring runs, and the first microseconds after the ring
-   starts disturb it. The ramp point was not yet settled at all.
+   The operating point holds the ring still, so the rail carries almost
+   none of the ring's current. When the ring starts, the mean of VRAIL
+   falls about 3 mV and recovers with a time constant near 2.9 us at
+   ss_cold. The CTAT string hangs on VRAIL, so ISUM follows the rail, and
+   the period measured from 3.5 us on is 0.2% long, settling to within
+   0.01% only after about 15 us (one 24 us run of the held point, periods
+   and per-period means of VRAIL and ISUM, outside CI).
 
 Fix
    The ramp point now settles for 30 us. The settled point's 3.5 us is not
-   enough at ss_cold; see the trim_start row in signoff/pending.
+   enough at ss_cold; a faster rail after a load step is the fix, since a
+   longer settle at every point would nearly double the trim bench's CPU
+   time. See the trim_start row in signoff/pending.
 
 13. Wake-up windows too short at the slowest codes
 ==================================================

@@ -13,10 +13,12 @@ set config signoff/digwake.toml
 set poll_ms 2000
 set workers {trim 5 wakeup 3}
 
-proc start_bench {bench log} {
+proc start_bench {bench} {
     global config
     set command [list signoff sim $config $bench --corner tt --samples 0 -j 1]
-    return [open "| $command > $log 2>@1" r]
+    set channel [open "| $command 2>@1" r]
+    fconfigure $channel -blocking 0
+    return $channel
 }
 
 # Lines that a bench printed as name = value, from its own log in the run
@@ -50,14 +52,14 @@ proc main {} {
     cd $root
     file mkdir build
     set points [file join $root build signoff digwake.sim.trim spec trim tt points.txt]
+    file delete $points
     set started [clock milliseconds]
     set ::env(DIGWAKE_WORKERS) [dict get $::workers trim]
-    set trim [start_bench trim build/main_trim.log]
+    set trim [start_bench trim]
     set ::env(DIGWAKE_WORKERS) [dict get $::workers wakeup]
-    set wake [start_bench wakeup build/main_wakeup.log]
+    set wake [start_bench wakeup]
     unset ::env(DIGWAKE_WORKERS)
-    fconfigure $trim -blocking 0
-    fconfigure $wake -blocking 0
+    set logs [dict create $trim [open build/main_trim.log w] $wake [open build/main_wakeup.log w]]
 
     # Follow the trim points until both benches end.
     set shown 0
@@ -72,12 +74,14 @@ proc main {} {
             foreach line [lrange $lines $shown end] {
                 set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
                 puts [format "%5.1f min  %s" $minutes $line]
+                flush stdout
             }
             set shown [llength $lines]
         }
         foreach channel $running {
-            read $channel
+            puts -nonewline [dict get $logs $channel] [read $channel]
             if {[eof $channel]} {
+                close [dict get $logs $channel]
                 fconfigure $channel -blocking 1
                 set message [finished $channel]
                 if {$message ne ""} {
@@ -87,8 +91,10 @@ proc main {} {
             }
         }
     }
-    if {[llength $failures] > 0} {
-        error "a bench failed (see build/main_trim.log and build/main_wakeup.log): [join $failures {; }]"
+    # signoff sim ends with an error when a row is missed at tt; the
+    # figures are still printed, and the job still fails at the end.
+    foreach message $failures {
+        puts stderr "signoff sim: [string trim $message]"
     }
 
     set trimmed [bench_figures trim]
@@ -99,6 +105,9 @@ proc main {} {
     puts "worst drift [tcl::mathfunc::max {*}[lmap value [dict get $trimmed drift_pct] {expr {abs($value)}}]] %"
     puts "wake-up [dict get $woken wake_us_slow] us at the slowest codes, [dict get $woken wake_us_fast] us at the fastest"
     puts [format "wall time %.1f min" [expr {([clock milliseconds] - $started) / 60000.0}]]
+    if {[llength $failures] > 0} {
+        error "a row was missed at tt (see build/main_trim.log and build/main_wakeup.log)"
+    }
 }
 
 if {[catch main message]} {
