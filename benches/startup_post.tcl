@@ -5,7 +5,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts figures.tcl]
 
-# A working chain gives about 2.5 uA of PTAT current and 0.5 uA of IOSC.
+# A working chain gives about 0.8 to 1.5 uA of PTAT current and 0.8 to 1 uA
+# of IOSC.
 set band      0.02
 set hold      5e-6
 set ptat_min  0.5e-6
@@ -49,34 +50,65 @@ proc dip_recovery {table name before_time dip_start dip_end band hold} {
         [expr {$low * 1e6}]]
 }
 
+# ---------------------------------------------------------------- figures
+# Each figure is measured on its own, so that a current that never settles
+# hides no other figure. A figure that cannot be measured is named on both
+# outputs and printed without a value. The PTAT start-up figures carry the
+# specification's row, so the script fails when one of them is missing.
+set missing_rows 0
+
+proc report {name script} {
+    global missing_rows
+    if {[catch {uplevel 1 $script} value]} {
+        puts "$name not measured: $value"
+        puts stderr "$name not measured: $value"
+        if {[string match ptat_settle_* $name]} {
+            incr missing_rows
+        }
+        return
+    }
+    puts [format "%s = %.4f" $name $value]
+}
+
 proc main {} {
-    global env band hold ptat_min iosc_min dip_start dip_end
+    global env band hold ptat_min iosc_min dip_start dip_end missing_rows
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 
     # first enable after each ramp
     foreach {file start ramp_end} {startup_ramp_10us.txt 12e-6 10e-6 startup_ramp_1ms.txt 1.002e-3 1e-3} {
-        set table [measure::read_table [file join $folder $file]]
         set stop [expr {$ramp_end + 30e-6}]
-        puts [format "ptat_settle_us = %.4f" \
-            [figures::settle $table i(vsense_ptat) $start $stop $ptat_min $band $hold]]
-        puts [format "iosc_settle_us = %.4f" \
-            [figures::settle $table i(vsense_iosc) $start $stop $iosc_min $band $hold]]
+        if {[catch {measure::read_table [file join $folder $file]} table]} {
+            report ptat_settle_us [list error $table]
+            report iosc_settle_us [list error $table]
+            continue
+        }
+        report ptat_settle_us {figures::settle $table i(vsense_ptat) $start $stop $ptat_min $band $hold}
+        report iosc_settle_us {figures::settle $table i(vsense_iosc) $start $stop $iosc_min $band $hold}
     }
 
     # re-enable 1 us after RUN fell
-    set table [measure::read_table [file join $folder startup_ramp_10us.txt]]
+    if {[catch {measure::read_table [file join $folder startup_ramp_10us.txt]} table]} {
+        error $table
+    }
     set end [expr {$dip_start - 1e-6}]
-    puts [format "ptat_restart_us = %.4f" \
-        [figures::settle $table i(vsense_ptat) 40e-6 $end $ptat_min $band $hold]]
-    puts [format "iosc_restart_us = %.4f" \
-        [figures::settle $table i(vsense_iosc) 40e-6 $end $iosc_min $band $hold]]
+    report ptat_restart_us {figures::settle $table i(vsense_ptat) 40e-6 $end $ptat_min $band $hold}
+    report iosc_restart_us {figures::settle $table i(vsense_iosc) 40e-6 $end $iosc_min $band $hold}
 
     # supply dip with RUN high
     set before [expr {$dip_start - 1e-6}]
     foreach {name figure} {i(vsense_ptat) ptat i(vsense_iosc) iosc} {
-        lassign [dip_recovery $table $name $before $dip_start $dip_end $band $hold] recover low
-        puts [format "%s_dip_recover_us = %.4f" $figure $recover]
-        puts [format "%s_dip_min_ua = %.4f" $figure $low]
+        if {[catch {dip_recovery $table $name $before $dip_start $dip_end $band $hold} result]} {
+            report ${figure}_dip_recover_us [list error $result]
+            report ${figure}_dip_min_ua [list error $result]
+            continue
+        }
+        lassign $result recover low
+        report ${figure}_dip_recover_us [list set recover]
+        report ${figure}_dip_min_ua [list set low]
+    }
+
+    if {$missing_rows > 0} {
+        error "$missing_rows PTAT start-up figures not measured"
     }
 }
 
