@@ -247,3 +247,39 @@ Failure
 Fix
    The slow pair wakes once with a 30 us window; the fast pair keeps the
    three wake-ups and the forced-register run.
+
+14. Slow wake-up at the slow corner
+===================================
+
+Failure
+   At ss_cold the macro woke in 17.4 us at the slowest code pair and in
+   10.8 to 11.0 us at the fastest, and the first released period was 1.3 to
+   4.6% long (wakeup bench, schematic, signoff sim on 2026-12-23). The
+   startup bench read IOSC settled 14.4 to 15.0 us after RUN, and IOSC
+   after the re-enable never settled inside its window.
+
+Cause
+   The rail sets the pace. While RUN is low the pass gate sits at VDD, and
+   after RUN rises the OTA pulls it down with its 0.2 uA tail through the
+   Miller capacitor, so the pass device conducts only about 1.5 us later.
+   At ss_cold and 1.62 V the pass device then gives 4 to 5 uA at the OTA's
+   lowest output of about 0.25 V, and the ring, the CTAT string and the
+   two divider strings take 2.5 to 3 uA of it, so the 10 pF rail climbs at
+   about 0.2 V/us. The loop crosses unity near 110 kHz and closes the last
+   few percent over several microseconds more. ICTAT follows the rail
+   through the CTAT string, about 4.5% for each 1% of rail, so IOSC
+   settles with the rail and the first CLKR edge came 7.4 us after EN at
+   the slowest pair. A larger pass device is no remedy, because at ff_hot
+   and 1.98 V with no load the gate already sits at the OTA's ceiling of
+   0.92 V with the rail 12.6 mV high (regulator_line bench, same date).
+
+Fix
+   Not closed. In trial decks of the whole macro (2026-12-23) a start-up
+   branch that pulls the pass gate down and charges the rail through an
+   nfet follower while VRAIL is below an nfet threshold, with the rail
+   capacitor cut to 2.5 pF and the Miller capacitor to 0.13 pF, woke the
+   slowest pair at ss_cold in 8.4 us with the first period within 0.1%.
+   The same branch overshot the rail to 1.3 V at tt and 1.6 V at ff_hot,
+   where the first released period came 2.9% and 6.7% short, and the
+   2.5 pF rail rippled by about 25 mV at ff_hot. The branch must leave the
+   pass gate near its working point at every corner when it lets go.
