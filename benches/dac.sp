@@ -5,8 +5,8 @@ dac bench: frequency steps of the core at each binary carry
 * The core takes ISUM from the macro's own ptat and ctat at TRIM 16 and runs
 * from the regulator's rail. Each code starts from the running operating
 * point, with the first ring node pulled low so that the ring starts at
-* once, and its frequency is the mean of four periods after 3 us. The 11 us
-* window holds them for any frequency above 0.625 MHz.
+* once, and its frequency is the mean of four periods after 3 us. The 13 us
+* window holds them for any frequency above 0.5 MHz.
 
 .include spice/core.spice
 
@@ -63,7 +63,7 @@ save v(out)
 foreach code 0 1 2 3 4 7 8 15 16 31 32 63
   alterparam freq = $code
   reset
-  tran 2n 11u 0 50n
+  tran 2n 13u 0 50n
   let ta = -1
   let tb = -1
   meas tran ta when v(out)=0.6 rise=1 td=3u

@@ -247,3 +247,42 @@ Failure
 Fix
    The slow pair wakes once with a 30 us window; the fast pair keeps the
    three wake-ups and the forced-register run.
+
+14. DAC span short with the new ring
+====================================
+
+Failure
+   With a base of B = 120 units the dac bench gave -19.5% and +18.3% about
+   FREQ 32 at tt, where both span rows ask for 20%, and ss_cold missed as
+   well (schematic, 2026-12-23).
+
+Cause
+   The new ring's frequency grows less than in proportion to its current.
+   From the span figures it follows IOSC to the power of about 0.9 at tt,
+   0.88 at ss_cold and 0.95 at ff_hot, so the 31 units above FREQ 32 were
+   too small a share of 152. A smaller base widens the span but raises the
+   first carry more steeply, and the first carry is largest at ff_hot while
+   the span is least at ss_cold, so the base has a window of a few units.
+   With B = 104 the span above FREQ 32 was still +19.8% at ss_cold, and with
+   B = 102 the first carry was 0.96% at ff_hot (dac bench, schematic,
+   2026-12-23).
+
+Fix
+   B = 101 units. The summing diode shrinks to 483.6 units and the detector
+   with it, so that IOSC at FREQ 32 stays 0.275 of ISUM and the detector
+   still carries 0.44 of it. The span about FREQ 32 is -22.2% and +20.7% at
+   tt, -21.9% and +20.2% at ss_cold and -23.2% and +21.9% at ff_hot, and the
+   largest carry is 0.92%, 0.91% and 0.97% (dac bench, schematic,
+   2026-12-23).
+
+Failure, again
+   With B = 102 the dac bench at ss_cold found no fifth rise at FREQ 0, and
+   all three rows went unmeasured.
+
+Cause
+   FREQ 0 at ss_cold runs near 0.59 MHz. The first counted rise may come up
+   to one period after 3 us, and four more periods then end after the 11 us
+   window.
+
+Fix
+   The window is 13 us, which holds any frequency above 0.5 MHz.

@@ -28,7 +28,7 @@ namespace eval trim {
     variable freq_max  63
     variable trim_mid  16
     variable freq_mid  32
-    variable base      115
+    variable base      101
     variable target_hz 1.0e6
 
     # a code whose error is under this fraction of one code's step is kept
