@@ -77,9 +77,10 @@ the README gives, unless another run is named.
      - DAC unit mismatch at 70 um2 fails the 1% step at the 15 to 16 carry
        with 20 to 50% probability.
      - medium
-     - Units of 10 by 20 um (200 um2), B = 120.
-     - dac bench with 10 fixed-seed samples at tt: worst step 0.91%.
-       Not run at ss_cold.
+     - Units of 10 by 20 um (200 um2), B = 101 since the ring changed
+       (Digwake design failures, section 15).
+     - dac bench with 10 fixed-seed samples at tt: worst step 0.972% at
+       the 1 to 2 carry (signoff sim, 2026-12-23). Not run at ss_cold.
    * - R8
      - At ss_cold and 1.62 V the OTA tail and the ring's PMOS bias diode
        lose their drain margin.
