@@ -90,16 +90,19 @@ let release_dip = -1
 let porb_end = -1
 meas tran release_ramp find v(vdd) when porb_margin=0 rise=1
 meas tran porb_dip max v(xdut.porb) from=32u to=41u
-meas tran release_dip find v(vdd) when porb_margin=0 rise=1 td=41u
 meas tran porb_end find porb_margin at=55u
-* A reset that never falls during the dip is a figure, porb_rearm = 0, and
-* then has no second release to print.
 if release_ramp < 0 | porb_dip < 0
   let failed = 1
 end
+
+* A reset that never falls during the dip is a figure, porb_rearm = 0, and
+* then has no second release to measure or print.
 let porb_rearm = (porb_dip lt 0.16) * (porb_end gt 0)
-if porb_rearm > 0 & release_dip < 0
-  let failed = 1
+if porb_rearm > 0
+  meas tran release_dip find v(vdd) when porb_margin=0 rise=1 td=41u
+  if release_dip < 0
+    let failed = 1
+  end
 end
 echo "porb_release_v = $&release_ramp"
 if porb_rearm > 0
