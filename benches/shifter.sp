@@ -19,8 +19,14 @@ vclockb outb_a 0      pulse(0 1.2 {ramp + 12.5u} 20n 20n 480n 1u)
 rclock  out_a  out    5k
 rclockb outb_a outb   5k
 
+* ---------------------------------------------------------------- reference
+* VREF is the chip's reference, present before the supply ramps and held
+* through the dip.
+vref_source vref_source 0 {vref}
+rref        vref_source vref 5k
+
 * ---------------------------------------------------------------- device under test
-xshift  vdd 0 out outb run clkr porb shifter
+xshift  vdd 0 vref out outb run clkr porb shifter
 
 * ---------------------------------------------------------------- loads
 * CLKR drives the clock pins of the gate's eight registers and one input of
@@ -46,8 +52,8 @@ cporb   porb 0 30f
 set num_threads=1
 
 * ---------------------------------------------------------------- 10 us ramp, clock and dip
-* uic starts every node at 0 V, which is what a ramp from zero means.
-tran 2n 100u uic
+* The operating point at t=0 has the supply at zero and VREF present.
+tran 2n 100u
 let porb_margin = v(porb) - 0.5*v(vdd)
 meas tran release_fast find v(vdd) when porb_margin=0 rise=1
 meas tran idle avg i(vsupply) from=15u to=19u
@@ -100,7 +106,7 @@ destroy all
 * ---------------------------------------------------------------- 1 ms ramp
 alterparam ramp = 1m
 reset
-tran 100n 1.01m uic
+tran 100n 1.01m
 let porb_margin = v(porb) - 0.5*v(vdd)
 meas tran release_slow find v(vdd) when porb_margin=0 rise=1
 echo "por_release_v = $&release_slow"
@@ -111,7 +117,7 @@ alterparam ramp = 10u
 reset
 foreach temp_c -40 85
   option temp = $temp_c
-  tran 2n 80u uic
+  tran 2n 80u
   let porb_margin = v(porb) - 0.5*v(vdd)
   meas tran release_temp find v(vdd) when porb_margin=0 rise=1
   meas tran porb_dip max v(porb) from=58u to=66u

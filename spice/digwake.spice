@@ -14,7 +14,7 @@ xregulator VDD VSS VREF RUN RUNB IREG VRAIL VTAP regulator
 
 * oscillator
 xcore VDD VSS VRAIL RUN RUNB FREQ5 FREQ4 FREQ3 FREQ2 FREQ1 FREQ0 ISUM OUT OUTB core
-xshifter VDD VSS OUT OUTB RUN CLKR PORB shifter
+xshifter VDD VSS VREF OUT OUTB RUN CLKR PORB shifter
 
 * wake-up gate
 xgate VDD VSS EN PORB CLKR CLK RUN RUNB wake_gate
