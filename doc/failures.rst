@@ -247,3 +247,66 @@ Failure
 Fix
    The slow pair wakes once with a 30 us window; the fast pair keeps the
    three wake-ups and the forced-register run.
+
+14. Power-on reset outside its window and never re-armed
+========================================================
+
+Failure
+   The reset released at 1.544 V at tt, 1.62 V at ss_cold, 1.505 V at
+   ff_hot and 1.67 V at -40 C on a 10 us ramp, and it never fell during a
+   dip of VDD to 0.8 V (supply_dip and shifter benches, schematic,
+   2026-12-23). Tuning its threshold devices had not closed the window.
+
+Cause
+   The threshold was one device's threshold voltage against a diode stack,
+   so it moved with the process corner and with temperature. After release
+   nothing in the reset watched the supply.
+
+Fix
+   The release comes from a comparator of VDD times 5/14 against VREF,
+   which sets a latch and is switched off with its 1.3 MOhm divider once
+   PORB is high. A supply sense clears the latch: a pfet from VDD with its
+   gate at VREF holds SENSE up against an lvt sink at VREF, and lets go
+   when VDD - VREF falls under the pfet's threshold, between 1.0 and
+   1.35 V over the corners.
+
+Failure, again
+   At ss_cold the sense took about 4 us to fall after the dip, so PORB
+   was still high 1 us into it.
+
+Cause
+   When the supply fell, SENSE stayed near 1 V, above the dipped VDD, since
+   the pfet only pulls it down to a threshold above VREF. The sink, sized
+   for 10 nA at ff_hot, carries 0.7 nA at ss_cold.
+
+Fix
+   The sink's foot returns to ground through 370 kOhm and hangs on a
+   16 by 16 um MIM from VDD. A falling supply pulls the foot about 0.2 V
+   under ground for a few tenths of a microsecond, which speeds the sink
+   more than tenfold when it is needed and costs nothing at rest.
+
+Failure, again
+   At ff_hot the latch stopped halfway, with LATCH and LATCHB near 0.6 V
+   and PORB low at 1.98 V.
+
+Cause
+   LATCH itself switched the comparator off, so a half-set latch took away
+   its own set drive.
+
+Fix
+   The comparator sets the latch through an inverter and a pfet, and PORB,
+   three stages later, switches the comparator off.
+
+Failure, again
+   At ff_hot PORB rose above VDD/2 while VDD was still under 0.1 V, so the
+   bench read a release at 0.09 V.
+
+Cause
+   Below every threshold the ramp coupled PORB up through the capacitance
+   of its pull-ups and of the reset inputs, and no device was strong enough
+   to hold it.
+
+Fix
+   A 6 by 6 um MIM from PORB to VSS, pull-ups of L=0.5 and a wider sense
+   pull-down hold PORB near a tenth of VDD until the sense takes over near
+   0.5 V.
