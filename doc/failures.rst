@@ -310,3 +310,22 @@ Fix
    A 6 by 6 um MIM from PORB to VSS, pull-ups of L=0.5 and a wider sense
    pull-down hold PORB near a tenth of VDD until the sense takes over near
    0.5 V.
+
+Failure, again
+   With that output stage the supply dip bench counted one runt at tt, and
+   at ss_cold the clock came back 14.1 us after the supply, against 8.9 us
+   and 7.8 us with the earlier stage (supply_dip bench, schematic,
+   2026-12-23).
+
+Cause
+   At tt the sense trips near 0.94 V on the falling supply, 110 ns after a
+   CLKR rising edge, and the cleared gate cuts that high phase. Whether a
+   high phase is under way when the reset lands depends on the clock's
+   phase at the dip, which moves by tens of nanoseconds with the solver's
+   steps; the earlier stage missed the edge by that much. The later
+   recovery at ss_cold was not explained.
+
+Fix
+   Not closed. A reset that cannot cut a released high phase, for example
+   a clear of the gate's release taken while CLKR is low with the supply
+   sense as a backstop, would remove the race.
