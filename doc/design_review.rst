@@ -206,9 +206,16 @@ commit the README gives.
        and 1.69 V and does not re-arm at -40 C.
      - medium
      - The start-up now re-arms whenever the loop current is low with RUN
-       high: a 0.8 V dip for 10 us restarts IPTAT in 0.9 to 1.4 us.
-       POR: see the supply_dip bench and signoff/pending.
-     - startup bench (ptat_dip_recover_us) at the three corners in CI.
+       high: a 0.8 V dip for 10 us restarts IPTAT in 0.9 to 1.4 us. The
+       POR compares a divided VDD with VREF and latches, and a supply sense
+       clears it in a dip: release at 1.39 to 1.43 V on a 10 us ramp and
+       1.42 V at -40 C, re-armed in every dip. Not closed: one runt as the
+       reset falls in the dip at tt, and the clock back 14.1 us after the
+       dip at ss_cold (Digwake design failures, section 16).
+     - startup bench (ptat_dip_recover_us) and supply_dip bench (rows
+       dip_reset_release, dip_reset_rearm, dip_runts, dip_recovery) at the
+       three corners in CI; shifter bench at ff_hot, signoff sim,
+       2026-12-23.
    * - V8
      - The dac bench fed the core from an ideal rail and ISUM.
      - low
