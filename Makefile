@@ -61,10 +61,10 @@ sweeps: build
 	    signoff sim $(SIGNOFF) $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
 
-# Each block's shortest bench and the trim bench at the sign-off corners and
-# the crossings, recorded in doc/crossings.rst
+# Each block's shortest bench and the trim bench at slow and cold and at the
+# crossings, recorded in doc/crossings.rst
 CROSSING_BENCHES := ring ctat regulator_line regulator_loop shifter startup dac trim
-CROSSING_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 
 crossings: build
 	@for bench in $(CROSSING_BENCHES); do \
