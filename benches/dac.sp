@@ -51,7 +51,7 @@ xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 isum ireg ptat
 xctat      vrail 0 run isum ctat
 xregulator vdd 0 vref run runb ireg vrail vtap regulator
 xcore      vdd 0 vrail run runb freq5 freq4 freq3 freq2 freq1 freq0 isum out outb core
-xshifter   vdd 0 out outb run clkr porb shifter
+xshifter   vdd 0 vref out outb run clkr porb shifter
 
 .ic v(xcore.xring.osc1)=0
 

@@ -17,6 +17,8 @@ vrun    run_a  0      dc 0       pwl(0 0 6u 0 6.02u {vdd})
 rrun    run_a  run    1k
 ibench  mirror 0      dc {iosc}  pwl(0 0 2u {iosc})
 btemp   celsius 0     v = temper
+vrefsrc vref_a 0      dc {vref}
+rref    vref_a vref   5k
 
 * The bench current reaches the ring through a PMOS mirror, as the DAC output would.
 xdiode  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -24,7 +26,7 @@ xcopy   iosc   mirror vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.
 
 * ---------------------------------------------------------------- ring and its load
 xring   rail 0 run iosc out outb ring
-xshift  vdd  0 out outb run clkr porb shifter
+xshift  vdd  0 vref out outb run clkr porb shifter
 
 .save v(out) v(xring.osc1) v(xring.osc2) v(xring.osc3) v(celsius) i(vrail)
 
