@@ -16,7 +16,7 @@ proc record_point {temp vdd trim_code freq_code mode result} {
 proc bench_point {temp vdd trim_code freq_code {mode settled}} {
     upvar #0 folder folder
     set result [trim::run ::sessions(0) $folder $temp $vdd $trim_code $freq_code $mode]
-    record_point $temp $vdd $trim_code $freq_code $mode $result
+    record_point $temp $vdd $trim_code $freq_code [dict get $result mode] $result
     return $result
 }
 
@@ -37,18 +37,23 @@ proc bench_batch {points} {
         }
         foreach point $wave {index job} $jobs {
             lassign $point temp vdd trim_code freq_code
+            set mode settled
             if {[catch {trim::finish_run sessions($index) $job [file join $folder run_$index.txt]} result]} {
                 if {[string match "ngspice ended*" $result]} {
                     spice::restart sessions($index)
                 } elseif {[string match "only * periods after *" $result]} {
                     set trim::period_guess [expr {2.0 * $trim::period_guess}]
+                } elseif {[string match "unsettled:*" $result]} {
+                    set mode ramp
                 } else {
                     error $result
                 }
-                set result [trim::run sessions($index) $folder $temp $vdd $trim_code $freq_code]
+                set result [trim::run sessions($index) $folder $temp $vdd $trim_code $freq_code $mode]
+            } else {
+                dict set result mode settled
             }
             set trim::period_guess [expr {1.3 / [dict get $result hz]}]
-            record_point $temp $vdd $trim_code $freq_code settled $result
+            record_point $temp $vdd $trim_code $freq_code [dict get $result mode] $result
             lappend results $result
         }
     }

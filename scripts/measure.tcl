@@ -96,6 +96,22 @@ proc measure::frequency {times values level start count} {
     return [expr {$count / ($last - $first)}]
 }
 
+# Mean of the later half of count periods against the earlier half, in
+# percent: positive when the clock slows down through the window.
+proc measure::period_drift_pct {times values level start count} {
+    if {$count < 2} {
+        error "period drift needs at least 2 periods, not $count"
+    }
+    set edges [measure::after [measure::crossings $times $values $level rise] $start]
+    if {[llength $edges] < $count + 1} {
+        error "only [expr {max(0, [llength $edges] - 1)}] periods after $start s, $count needed"
+    }
+    set half [expr {$count / 2}]
+    set early [expr {([lindex $edges $half] - [lindex $edges 0]) / $half}]
+    set late  [expr {([lindex $edges $count] - [lindex $edges [expr {$count - $half}]]) / $half}]
+    return [expr {100.0 * ($late - $early) / $early}]
+}
+
 # Duty cycle in percent of each of count periods from the first rising
 # crossing at or after start.
 proc measure::duty_cycles {times values level start count} {

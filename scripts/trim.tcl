@@ -13,6 +13,13 @@ namespace eval trim {
     variable settle_turns 2
     variable ramp_settle  30e-6
     variable periods      4
+
+    # A settled point whose later periods differ from its earlier ones by
+    # more than this, in percent, did not start from the running state (the
+    # operating point of a self-biased loop is not unique) and is run again
+    # from a supply ramp. It is a guard against gross errors; the trim_start
+    # row holds the accuracy of a settled point.
+    variable unsettled_pct 0.5
     variable max_step     50e-9
     variable period_guess 1.6e-6
 
@@ -123,6 +130,10 @@ proc trim::finish_run {session_name job file} {
     set start [dict get $job start]
     set half [expr {[dict get $job vdd] / 2.0}]
     set hz [measure::frequency $times $clock $half $start $periods]
+    set drift [measure::period_drift_pct $times $clock $half $start $periods]
+    if {abs($drift) > $trim::unsettled_pct} {
+        error [format "unsettled: the period moved %.3f%% within the window" $drift]
+    }
     set edges [measure::after [measure::crossings $times $clock $half rise] $start]
     set idd [expr {-[measure::average $times $supply [lindex $edges 0] [lindex $edges $periods]]}]
     return [dict create hz $hz idd $idd]
@@ -136,7 +147,7 @@ proc trim::run_once {session_name folder temp vdd trim_code freq_code mode perio
 
 # The window is sized from the last period seen, with room for a point 30%
 # slower. A window that holds too few periods is run once more with the
-# period doubled. ngspice 45 has been seen
+# period doubled, and an unsettled point once more from a supply ramp. ngspice 45 has been seen
 # to exit during a transient late in a long session of resets, where the same
 # point runs cleanly in a fresh session; the point is then run once more in a
 # new session. A second failure of either kind stands.
@@ -149,12 +160,15 @@ proc trim::run {session_name folder temp vdd trim_code freq_code {mode settled}}
             spice::restart session
         } elseif {[string match "only * periods after *" $result]} {
             set period [expr {2.0 * $period}]
+        } elseif {[string match "unsettled:*" $result]} {
+            set mode ramp
         } else {
             error $result
         }
         set result [trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period]
     }
     set period_guess [expr {1.3 / [dict get $result hz]}]
+    dict set result mode $mode
     return $result
 }
 

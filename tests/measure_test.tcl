@@ -15,6 +15,34 @@ test::case "frequency of a 1.25 MHz square wave" {
     test::near [measure::frequency $times $values 0.6 1e-6 6] 1.25e6 1.0 frequency
 }
 
+test::case "period drift of a steady clock is zero" {
+    lassign [test::square 1e-6 0.5 1.8 8 1e-9 0.25e-6] times values
+    test::near [measure::period_drift_pct $times $values 0.9 0 4] 0.0 0.2 drift
+}
+
+test::case "period drift of a clock that slows and one that speeds up" {
+    foreach {first second expected} {1.0e-6 1.1e-6 10.0  1.1e-6 1.0e-6 -9.0909} {
+        set times {}
+        set values {}
+        set time 0.0
+        foreach period [list $first $first $first $second $second $second] {
+            lappend times $time [expr {$time + 1e-9}] [expr {$time + $period / 2}] \
+                [expr {$time + $period / 2 + 1e-9}]
+            lappend values 0.0 1.8 1.8 0.0
+            set time [expr {$time + $period}]
+        }
+        lappend times $time [expr {$time + 1e-9}]
+        lappend values 0.0 1.8
+        test::near [measure::period_drift_pct $times $values 0.9 0.5e-6 4] $expected 0.01 drift
+    }
+}
+
+test::case "period drift needs enough periods" {
+    lassign [test::square 1e-6 0.5 1.8 3 1e-9] times values
+    test::fails "*periods*" {measure::period_drift_pct $times $values 0.9 0 4}
+    test::fails "*at least 2*" {measure::period_drift_pct $times $values 0.9 0 1}
+}
+
 test::case "duty cycle keeps high time over period" {
     lassign [test::square 1e-6 0.3 1.8 8 1e-9 0.1e-6] times values
     foreach duty [measure::duty_cycles $times $values 0.9 0 5] {
