@@ -410,3 +410,25 @@ Fix
    Not closed. A reset that cannot cut a released high phase, for example
    a clear of the gate's release taken while CLKR is low with the supply
    sense as a backstop, would remove the race.
+
+17. Settled trim points that never settled
+==========================================
+
+Failure
+   In the sign-off run of 2026-12-23 (CI, commit fa95375) mismatch sample 2
+   at tt read -13.8% of drift at 0 C and -9.1% of supply sensitivity at
+   -40 C and 1.98 V, where its neighbours were within 0.2% and 0.7%.
+
+Cause
+   Both points started from a DC operating point in which the rail sat at
+   0.97 V and the bias below its working current: the operating point of
+   the self-biased loops is not unique. The ring's first period was 1.43 us
+   and the periods shortened for about 10 us before they settled at
+   1.0017 us, so the window measured the start-up (one 20 us run of the 0 C
+   point from the sample's deck, outside CI).
+
+Fix
+   The trim bench compares the later half of each window's periods with
+   the earlier half, and a point whose period moved more than 0.5% is run
+   again from a supply ramp. The 0 C point of sample 2 then read 0.998 MHz,
+   in line with its neighbours (same deck, outside CI).

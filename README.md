@@ -1,32 +1,33 @@
 # Digwake
 
 Digwake is a temperature-compensated 1 MHz clock macro for low-power
-microcontrollers on SKY130. A PTAT current and a CTAT current from one
-biased nfet_01v8 are summed in a PMOS mirror. A 6-bit binary-weighted DAC
-scales the sum into the bias current of a five-stage current-starved ring,
-loaded with MIM capacitors and powered from a 1.2 V rail that a regulator
-derives from the chip's 0.5 V reference. A level shifter and a Schmitt
-restorer bring the ring clock to VDD, and a wake-up gate releases it on CLK
-after four counted cycles. A 5-bit TRIM code sets the PTAT resistor, and so
-the temperature slope of the sum. The 6-bit FREQ code sets the frequency.
-Both codes are found once for each part at 1.8 V and then held.
+microcontrollers on SKY130. A PTAT current from a weak-inversion pair and a
+CTAT current from an nfet held a fixed overdrive above a replica in a
+res_high_po string of its own are summed at the DAC's diode. A 6-bit
+binary-weighted DAC scales the sum into the bias current of a five-stage
+current-starved ring, loaded with MIM capacitors and powered from a 1.2 V
+rail that a regulator derives from the chip's 0.5 V reference. A level
+shifter and a Schmitt restorer bring the ring clock to VDD, and a wake-up
+gate releases it on CLK after four counted cycles. A 5-bit TRIM code takes
+resistor and mirror groups out of the PTAT source together, and so sets the
+PTAT share of the sum and its temperature slope. The 6-bit FREQ code sets
+the frequency. Both codes are found once for each part at 1.8 V and then
+held.
 
 ## 1 Block diagram
 
 ```
- VREF --> regulator ---- VRAIL 1.2 V -------------------+
-           | VTAP (own string)  ^ IREG                   |
-           v                    |                        v
- TRIM --> ptat -- IPTAT --+     |            +------- core -----------+
-           | IREP         |     |            |                        |
-           v              +-- ISUM --> dac --+--IOSC--> ring (5 x MIM)|
-          ctat -- ICTAT --+             ^    +-----------+------------+
-                                       FREQ              | OUT, OUTB
-                                                         v
- EN --> wake_gate <---- CLKR, PORB ---- shifter (level shifter, Schmitt, POR)
-           | RUN, RUNB to every analog block
-           v
-          CLK
+ VREF ---------------------------+---------------------------+
+                                 v                           v
+ TRIM --> ptat --- IREG ----> regulator --- VRAIL 1.2 V --+  shifter: level shifter,
+           |                                  |           |  Schmitt, POR
+           | IPTAT                            v           |    ^ OUT, OUTB   | CLKR, PORB
+           |                         ctat (own string)    |    |             v
+           +-------> ISUM <----- ICTAT ---+               |    |    EN --> wake_gate --> CLK
+                      |                                   v    |             |
+ FREQ ------------> dac --------- IOSC ------------> ring (5 stages, MIM)    | RUN, RUNB
+                                                                             v
+                                                                  every analog block
 ```
 
 ## 2 Results
@@ -89,24 +90,35 @@ shifter's latch at 1. Over the four wake-ups at tt the wake-up time was
 
 ## 3 Set-up
 
-The project needs ngspice, xschem, Yosys with read_slang, Tcl 8.6, GNU make,
-patch, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
-that judges the project. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that every failing item stands in
-signoff/pending.
+The project needs ngspice, xschem, Yosys with read_slang, Tcl 8.6 with
+tcllib, GNU make, patch, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command that judges the project. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
+stands in signoff/pending.
 
-The main job trims the macro at typical and then wakes it up, printing the
-codes, the trimmed frequency and the wake-up times:
+The main job trims the macro at typical and then wakes it up. It prints each
+trim point as its simulation finishes, then the codes, the trimmed frequency
+and the wake-up times:
 
     make wake
 
-The tests of the measurement and netlist code:
+It runs the trim bench on five single-threaded ngspice sessions and the
+wake-up bench on three, side by side. The other targets are listed below.
 
-    make check
+| Target          | Runs                                                                   |
+|-----------------|------------------------------------------------------------------------|
+| `make build`    | leaf netlists from xschem, the gate synthesised and written as SPICE   |
+| `make check`    | tests of the measurement, trim, netlist and record code                |
+| `make trim`     | the trim bench at typical, one session                                 |
+| `make sweeps`   | the block benches (ring, ctat, regulator_line, shifter, startup) at the three corners |
+| `make crossings`| each block's shortest bench and the trim bench at the crossings, recorded in doc/crossings.rst |
+| `make seeds`    | the trim bench at typical for 20 fresh mismatch seeds, recorded in doc/fresh_seeds.rst |
+| `make signoff`  | `signoff run` on every configuration in signoff/                       |
 
-`make trim` prints the codes and every frequency of the trim bench at
-typical, and `.ci/run` builds everything from source, runs the tests and
-runs `signoff run` on every configuration in signoff/.
+The trim and wake-up benches read `DIGWAKE_WORKERS`, the number of ngspice
+sessions to run side by side (one when it is unset). `.ci/run` builds
+everything from source, runs the tests and runs `signoff run` on every
+configuration in signoff/.
 
 ## 4 Ports
 
@@ -132,10 +144,11 @@ The sources are laid out as follows.
 | xschem/                 | leaf cells: ptat, ctat, dac, regulator, ring, shifter      |
 | spice/                  | core.spice (dac and ring) and digwake.spice (the macro)    |
 | rtl/, syn/              | wake-up gate in SystemVerilog and its Yosys script         |
-| scripts/                | trim search, ngspice session, waveform measures, gate netlister |
+| scripts/                | trim search, ngspice session, waveform measures, checked xschem netlister, gate netlister, main job, study records |
 | benches/                | ngspice decks and Tcl benches                              |
 | signoff/                | sign-off configuration, locked limits, pending list        |
 | tests/                  | tests of the Tcl code, their cases, and the planted faults |
+| studies/                | corners of the crossings, outside the sign-off             |
 | doc/                    | design review table and design failures                    |
 
 The gate is synthesised to sky130_fd_sc_hd cells, and scripts/gate_spice.tcl
