@@ -30,7 +30,7 @@ xbt0    trim0_in 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 * ptat on its own supply branch so that its internal current can be read
 vptat   vdd   vdd_ptat 0
 xptat   vdd_ptat 0 run runb trim4 trim3 trim2 trim1 trim0 iptat ireg ptat
-xreg    vdd 0 vref run runb ireg vrail vtap regulator
+xreg    vdd 0 vref run runb ireg vrail regulator
 vstring vrail vrail_ctat 0
 xctat   vrail_ctat 0 run ictat ctat
 
@@ -41,7 +41,6 @@ xlp     iptat iptat iptat_s iptat_s sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16
 vmc     vdd   ictat_s  0
 xlc     ictat ictat ictat_s ictat_s sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 rring   vrail 0 700k
-cw_vtap vtap  0 10f
 
 .options method=gear
 

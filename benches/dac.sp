@@ -49,7 +49,7 @@ xbuf_freq0 freq0_a 0 0 vdrv vdrv freq0 sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------- bias, rail and core
 xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 isum ireg ptat
 xctat      vrail 0 run isum ctat
-xregulator vdd 0 vref run runb ireg vrail vtap regulator
+xregulator vdd 0 vref run runb ireg vrail regulator
 xcore      vdd 0 vrail run runb freq5 freq4 freq3 freq2 freq1 freq0 isum out outb core
 xshifter   vdd 0 out outb run clkr porb shifter
 

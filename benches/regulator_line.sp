@@ -4,11 +4,10 @@ regulator line and load regulation, start-up and drain margins
 * ----------------------------------------------------------------------------
 
 * Each supply runs two transients. The first ramps the supply with RUN low,
-* enables at 8 us with no load, steps the load to 3 uA at 20 us, returns
-* 0.2 uA into VTAP at 28 us and disables at 35 us. The second ramps the
-* supply from zero over 10 us and raises RUN as the supply passes 1.25 V,
-* the lowest release of the power-on reset, so that the rail starts while
-* the supply still climbs.
+* enables at 8 us with no load, steps the load to 3 uA at 20 us and
+* disables at 35 us. The second ramps the supply from zero over 10 us and
+* raises RUN as the supply passes 1.25 V, the lowest release of the
+* power-on reset, so that the rail starts while the supply still climbs.
 
 .param supply = {vdd}
 .param heavy  = 3u
@@ -23,15 +22,14 @@ rrunb   runbdrv runb   1k
 vsource refsrc  0      {vref}
 rsource refsrc  vref   5k
 
-* bias sink, ring load and CTAT return
+* bias sink and ring load
 ibias   ireg    0      pwl(0 0 8u 0 8.01u 200n 35u 200n 35.01u 0)
 iload   vrail   0      pwl(0 0 20u 0 20.1u {heavy} 35u {heavy} 35.01u 0)
-ictat   0       vtap   pwl(0 0 28u 0 28.1u 200n 35u 200n 35.01u 0)
 
 * ---------------------------------------------------------------- device under test
-xdut vdd 0 vref run runb ireg vrail vtap regulator
+xdut vdd 0 vref run runb ireg vrail regulator
 
-.save v(vrail) v(vtap) v(corner) i(vsupply) v(xdut.tail) v(xdut.gate)
+.save v(vrail) v(corner) i(vsupply) v(xdut.tail) v(xdut.gate)
 .save @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds]
 .save @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xdut.xmload.msky130_fd_pr__nfet_01v8[vds]
@@ -74,15 +72,6 @@ foreach supply 1.8 1.62 1.98
   let settle_us = (rise_low - 8u)*1e6
   print settle_us run_overshoot_mv
 
-  * CTAT return into VTAP
-  meas tran tap_open avg v(vtap) from=27u to=28u
-  meas tran tap_loaded avg v(vtap) from=34u to=35u
-  meas tran rail_tap avg v(vrail) from=34u to=35u
-  let vtap_v = tap_open
-  let vtap_shift_mv = 1e3*(tap_loaded - tap_open)
-  let rail_shift_vtap_mv = 1e3*(rail_tap - rail_heavy)
-  print vtap_v vtap_shift_mv rail_shift_vtap_mv
-
   * power-down: supply current before enable, rail 1 us after disable
   meas tran supply_pd avg i(vsupply) from=6.5u to=7.9u
   meas tran rail_off find v(vrail) at=36u
@@ -117,7 +106,6 @@ foreach supply 1.8 1.62 1.98
   alter @vrunbdr[pwl] = [ 0 0 $&release_s 1.25 $&release_end 0 ]
   alter @ibias[pwl]   = [ 0 0 1u 200n ]
   alter @iload[pwl]   = [ 0 0 ]
-  alter @ictat[pwl]   = [ 0 0 ]
   tran 5n 30u 0 20n
   meas tran ramp_peak max v(vrail) from=0 to=30u
   meas tran ramp_final avg v(vrail) from=29u to=30u

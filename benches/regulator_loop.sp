@@ -18,7 +18,7 @@ ibias   ireg   0     200n
 iload   vrail  0     0
 
 * ---------------------------------------------------------------- device under test
-xdut vdd 0 vref run runb ireg vrail vtap regulator
+xdut vdd 0 vref run runb ireg vrail regulator
 
 .save v(vref) v(xdut.fb) v(xdut.gate)
 

@@ -44,7 +44,7 @@ xbuf_freq0 0      0 0 vdrv vdrv freq0 sky130_fd_sc_hd__buf_2
 * bias chain
 xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 iptat ireg ptat
 xctat      vrail 0 run isum ctat
-xregulator vdd 0 vref run runb ireg vrail vtap regulator
+xregulator vdd 0 vref run runb ireg vrail regulator
 xdac       vdd 0 run runb freq5 freq4 freq3 freq2 freq1 freq0 isum iosc dac
 vsense_ptat isum iptat 0
 

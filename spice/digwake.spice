@@ -10,7 +10,7 @@ xptat VDD VSS RUN RUNB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISUM IREG ptat
 xctat VRAIL VSS RUN ISUM ctat
 
 * rail
-xregulator VDD VSS VREF RUN RUNB IREG VRAIL VTAP regulator
+xregulator VDD VSS VREF RUN RUNB IREG VRAIL regulator
 
 * oscillator
 xcore VDD VSS VRAIL RUN RUNB FREQ5 FREQ4 FREQ3 FREQ2 FREQ1 FREQ0 ISUM OUT OUTB core

@@ -69,16 +69,11 @@ N 1000 -560 1120 -560 {lab=VRAIL}
 N 1120 -470 1120 -560 {lab=VRAIL}
 N 1120 -560 1240 -560 {lab=VRAIL}
 N 1240 -470 1240 -560 {lab=VRAIL}
-N 1240 -560 1760 -560 {lab=VRAIL}
+N 1240 -560 1520 -560 {lab=VRAIL}
 N 1400 -470 1400 -500 {}
 N 1400 -410 1400 -380 {}
 N 1400 -310 1400 -340 {}
 N 1400 -250 1400 -220 {}
-N 1640 -470 1640 -500 {}
-N 1640 -410 1640 -380 {}
-N 1640 -310 1640 -340 {}
-N 1640 -250 1640 -220 {}
-N 1760 -380 1800 -380 {lab=VTAP}
 N 1520 -150 1520 -180 {lab=FOOT}
 N -400 170 -400 140 {}
 N -200 170 -200 140 {}
@@ -91,8 +86,7 @@ C {ipin.sym} 180 -440 0 0 {name=p14 lab=VREF}
 C {ipin.sym} -420 -800 0 0 {name=p4 lab=RUN}
 C {ipin.sym} -420 -840 0 0 {name=p5 lab=RUNB}
 C {iopin.sym} -420 -580 0 0 {name=p3 lab=IREG}
-C {iopin.sym} 1760 -560 0 0 {name=p35 lab=VRAIL}
-C {iopin.sym} 1800 -380 0 0 {name=p49 lab=VTAP}
+C {iopin.sym} 1520 -560 0 0 {name=p35 lab=VRAIL}
 T {OTA bias and tail} -320 -900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -640 0 0 {name=MOFFB L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -640 0 1 {name=l6 sig_type=std_logic lab=VDD}
@@ -111,15 +105,15 @@ C {lab_pin.sym} 260 -440 0 1 {name=l11 sig_type=std_logic lab=VDD}
 T {input pair, lvt so the tail keeps drain room at ss_cold, 1.62 V.\nNarrow and long: the overdrive lifts the tail and so the output\nceiling at ff_hot, L=20 for output resistance. Body at VDD} 320 -500 0 0 0.25 0.25 {}
 C {lab_wire.sym} 200 -520 0 0 {name=w12 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 40 -440 0 0 {name=l13 sig_type=std_logic lab=FB}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -300 0 0 {name=MLOADD L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -300 0 0 {name=MLOADD L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 -300 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -180 0 0 {name=MLOADD2 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -180 0 0 {name=MLOADD2 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 -180 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=MLOAD L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=MLOAD L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 -300 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -180 0 0 {name=MLOAD2 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -180 0 0 {name=MLOAD2 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 -180 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {mirror load, two L=20 devices in series a side for\noutput resistance: OTA gain 45 dB or more at ss_cold} 320 -260 0 0 0.25 0.25 {}
+T {mirror load, two L=10 devices in series a side: OTA gain\nabove 50 dB at ss_cold, and the mirror pole well above the\nloop crossing} 320 -260 0 0 0.25 0.25 {}
 C {lab_wire.sym} 40 -360 0 0 {name=w19 sig_type=std_logic lab=MIRR}
 C {lab_wire.sym} 80 -260 0 0 {name=w20 sig_type=std_logic lab=MIDD}
 C {lab_wire.sym} 260 -240 0 0 {name=w21 sig_type=std_logic lab=MIDO}
@@ -138,13 +132,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 -640 0 0 {name=MPASS L=2 W=2.5 nf=1 mult=1 ad
 C {lab_pin.sym} 820 -640 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {W/L 1.25: gate near 0.23 V at ss_cold, 1.62 V, 3 uA and near\n0.92 V at ff_hot, 1.98 V, no load, the OTA ceiling there;\ndrain margin above 0.15 V at ss_cold} 860 -760 0 0 0.25 0.25 {}
 C {lab_wire.sym} 640 -380 0 0 {name=w29 sig_type=std_logic lab=GATE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -320 0 0 {name=CMILLER model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {Miller capacitor, about 0.3 pF: phase margin\nabove 55 degrees, and it couples the gate up with\nthe rail, which holds the start-up peak on a supply ramp} 730 -345 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -320 0 0 {name=CMILLER model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {Miller capacitor, about 0.1 pF: crossing near 0.3 to\n0.5 MHz with the 1.8 pF rail and phase margin above 50\ndegrees, so the rail settles within a few us of RUN} 730 -345 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -440 0 0 {name=CFF model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 T {feed-forward\nacross the\nupper leg} 1020 -400 0 0 0.25 0.25 {}
 C {lab_wire.sym} 1000 -390 0 0 {name=w30 sig_type=std_logic lab=FB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -440 0 0 {name=CRAIL model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-T {rail, 10 pF} 1140 -400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -440 0 0 {name=CRAIL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {rail, 1.8 pF} 1140 -400 0 0 0.25 0.25 {}
 C {lab_pin.sym} 1120 -410 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -440 0 0 {name=MDISCH L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 -440 0 1 {name=l32 sig_type=std_logic lab=VSS}
@@ -160,31 +154,21 @@ C {sky130_fd_pr/res_high_po.sym} 1400 -280 0 0 {name=RLO[9:0] W=0.35 L=100 model
 C {lab_pin.sym} 1380 -280 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1400 -340 0 0 {name=w41 sig_type=std_logic lab=FB,L[9:1]}
 C {lab_wire.sym} 1400 -220 0 0 {name=w42 sig_type=std_logic lab=L[9:1],FOOT}
-T {Overdrive tap, 17 over 3 segments of its own: 0.18 V open,\n0.23 V with the 0.2 uA CTAT return; the feedback tap never\nsees that current} 1620 -660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1640 -440 0 0 {name=RTU[16:0] W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -440 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1640 -500 0 0 {name=w44 sig_type=std_logic lab=VRAIL,TU[16:1]}
-C {lab_wire.sym} 1640 -380 0 0 {name=w45 sig_type=std_logic lab=TU[16:1],VTAP}
-C {sky130_fd_pr/res_high_po.sym} 1640 -280 0 0 {name=RTL[2:0] W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -280 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1640 -340 0 0 {name=w47 sig_type=std_logic lab=VTAP,TL[2:1]}
-C {lab_wire.sym} 1640 -220 0 0 {name=w48 sig_type=std_logic lab=TL[2:1],FOOT}
-C {lab_wire.sym} 1760 -380 0 0 {name=w50 sig_type=std_logic lab=VTAP}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -120 0 0 {name=MFOOT L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -120 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -120 0 0 {name=l52 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1520 -90 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {opens both strings\nwhile RUN is low} 1560 -140 0 0 0.25 0.25 {}
+T {opens the divider\nwhile RUN is low} 1560 -140 0 0 0.25 0.25 {}
 C {lab_wire.sym} 1520 -180 0 0 {name=w54 sig_type=std_logic lab=FOOT}
 T {Wire loads} -420 80 0 0 0.4 0.4 {}
 C {capa.sym} -400 200 0 0 {name=CW1[21:0] m=1 value=1f footprint=1206 device="wire load"}
 C {lab_wire.sym} -400 170 0 0 {name=w55 sig_type=std_logic lab=U[13:1],L[9:1]}
 C {lab_pin.sym} -400 230 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} -200 200 0 0 {name=CW2[18:0] m=1 value=1f footprint=1206 device="wire load"}
-C {lab_wire.sym} -200 170 0 0 {name=w57 sig_type=std_logic lab=TU[16:1],TL[2:1],TAIL}
+C {capa.sym} -200 200 0 0 {name=CW2 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_wire.sym} -200 170 0 0 {name=w57 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -200 230 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 200 0 0 {name=CW3[6:0] m=1 value=2f footprint=1206 device="wire load"}
-C {lab_wire.sym} 0 170 0 0 {name=w59 sig_type=std_logic lab=IREG,MIRR,MSRC,FOOT,RUNB,VREF,VTAP}
+C {capa.sym} 0 200 0 0 {name=CW3[5:0] m=1 value=2f footprint=1206 device="wire load"}
+C {lab_wire.sym} 0 170 0 0 {name=w59 sig_type=std_logic lab=IREG,MIRR,MSRC,FOOT,RUNB,VREF}
 C {lab_pin.sym} 0 230 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {capa.sym} 200 200 0 0 {name=CW4[2:0] m=1 value=3f footprint=1206 device="wire load"}
 C {lab_wire.sym} 200 170 0 0 {name=w61 sig_type=std_logic lab=FB,GATE,RUN}
