@@ -280,12 +280,48 @@ Cause
    0.92 V with the rail 12.6 mV high (regulator_line bench, same date).
 
 Fix
-   Not closed. In trial decks of the whole macro (2026-12-23) a start-up
-   branch that pulls the pass gate down and charges the rail through an
-   nfet follower while VRAIL is below an nfet threshold, with the rail
-   capacitor cut to 2.5 pF and the Miller capacitor to 0.13 pF, woke the
-   slowest pair at ss_cold in 8.4 us with the first period within 0.1%.
-   The same branch overshot the rail to 1.3 V at tt and 1.6 V at ff_hot,
-   where the first released period came 2.9% and 6.7% short, and the
-   2.5 pF rail rippled by about 25 mV at ff_hot. The branch must leave the
-   pass gate near its working point at every corner when it lets go.
+   The rail capacitor is now 1.8 pF and the Miller capacitor 0.1 pF, the
+   OTA's mirror devices are L=10, and the VTAP string, which the CTAT
+   branch no longer used, is gone with its port. The slowest pair wakes in
+   9.57 us at ss_cold, 4.54 us at ff_hot and 6.11 us at tt. The first
+   released periods of all wake-ups are within 0.48 to 2.78% at ss_cold,
+   -2.41 to -1.64% at ff_hot and -0.29 to 1.56% at tt (wakeup bench,
+   schematic, signoff sim on 2026-12-23). Section 15 gives the steps on the
+   way.
+
+   A start-up branch was tried first in trial decks of the whole macro. One
+   that pulls the pass gate down and charges the rail through an nfet
+   follower while VRAIL is below an nfet threshold woke the slowest pair at
+   ss_cold in 8.4 us, but overshot the rail to 1.3 V at tt and 1.6 V at
+   ff_hot, where the first released period came 2.9% and 6.7% short.
+
+15. Rail overshoot and slow gate on the smaller rail
+===================================================
+
+Failure
+   With the rail capacitor cut to 2.5 pF, the Miller capacitor to 0.13 pF
+   and the VTAP string removed, the slowest pair still woke in 10.5 us at
+   ss_cold. At ff_hot the rail peaked near 1.37 V about 1 us after RUN, and
+   the first released period of the slowest pair came 5.2% short. At ss_cold
+   the fastest pair's first period was 3.4% long (trial decks of the whole
+   macro, schematic, 2026-12-23).
+
+Cause
+   At ss_cold the pass gate stays near 0.3 V while the rail climbs, though
+   the OTA holds it at 0.06 V in DC with the rail at 1.0 V. Once the rail is
+   within about 0.2 V of its level the input pair is only partly steered,
+   so the OTA pulls the gate down with a small part of its 0.2 uA tail, and
+   the rising rail lifts the gate through the Miller capacitor. The pass
+   device then gives a fraction of its current. At ff_hot the pass device
+   brings the rail up faster than the loop follows, and with the no-load
+   phase margin down to 52 deg at ss_cold the loop recovered slowly.
+
+Fix
+   The mirror devices are L=10 instead of L=20, which raised the no-load
+   phase margin to 60 deg and brought the ff_hot first period to -2.1%. The
+   rail capacitor is 1.8 pF and the Miller capacitor 0.1 pF, so the loop
+   crosses at 0.27 to 0.53 MHz with 53.6 deg or more of margin
+   (regulator_loop bench, three corners, 2026-12-23) and the ss_cold wake-up
+   is 9.57 us. A 0.6 uA tail with a 0.24 pF Miller capacitor was tried and
+   slowed the ss_cold wake-up to 11.7 us, since the larger capacitor holds
+   the gate up harder.

@@ -9,7 +9,7 @@ namespace eval trim {
     # run timing, seconds
     variable ramp         2e-6
     variable en_delay     0.5e-6
-    variable settle       3.5e-6
+    variable settle       5.5e-6
     variable settle_turns 2
     variable ramp_settle  30e-6
     variable periods      4
