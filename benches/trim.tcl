@@ -52,7 +52,7 @@ proc bench_batch {points} {
             } else {
                 dict set result mode settled
             }
-            set trim::period_guess [expr {1.3 / [dict get $result hz]}]
+            set trim::period_guess [expr {$trim::period_room / [dict get $result hz]}]
             record_point $temp $vdd $trim_code $freq_code [dict get $result mode] $result
             lappend results $result
         }

@@ -12,7 +12,8 @@ namespace eval trim {
     variable settle       5.5e-6
     variable settle_turns 2
     variable ramp_settle  30e-6
-    variable periods      4
+    variable periods      3
+    variable period_room  1.15
 
     # A settled point whose later periods differ from its earlier ones by
     # more than this, in percent, did not start from the running state (the
@@ -145,7 +146,7 @@ proc trim::run_once {session_name folder temp vdd trim_code freq_code mode perio
     return [trim::finish_run session $job [file join $folder run.txt]]
 }
 
-# The window is sized from the last period seen, with room for a point 30%
+# The window is sized from the last period seen, with room for a point 15%
 # slower. A window that holds too few periods is run once more with the
 # period doubled, and an unsettled point once more from a supply ramp. ngspice 45 has been seen
 # to exit during a transient late in a long session of resets, where the same
@@ -167,7 +168,7 @@ proc trim::run {session_name folder temp vdd trim_code freq_code {mode settled}}
         }
         set result [trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period]
     }
-    set period_guess [expr {1.3 / [dict get $result hz]}]
+    set period_guess [expr {$trim::period_room / [dict get $result hz]}]
     dict set result mode $mode
     return $result
 }
