@@ -41,6 +41,8 @@ proc bench_batch {points} {
             if {[catch {trim::finish_run sessions($index) $job [file join $folder run_$index.txt]} result]} {
                 if {[string match "ngspice ended*" $result]} {
                     spice::restart sessions($index)
+                } elseif {[string match "only 0 periods after *" $result]} {
+                    set mode ramp
                 } elseif {[string match "only * periods after *" $result]} {
                     set trim::period_guess [expr {2.0 * $trim::period_guess}]
                 } elseif {[string match "unsettled:*" $result]} {

@@ -195,12 +195,16 @@ commit the README gives.
    * - V6
      - The pass device sat at the triode edge at ss_cold and 1.62 V.
      - medium
-     - Pass pfet 2.5/2, lvt input pair 0.6/20, cascaded mirror load.
-       Rail within -3.5 to +3.4 mV over 1.62 to 1.98 V at 3 uA at every
-       corner. Not met with no load at ff_hot (+12.6 mV), a load the macro
-       never presents, since the CTAT string alone draws 0.26 uA.
-     - regulator_line and regulator_loop at the three corners, signoff
-       sim, outside CI for regulator_line.
+     - Pass pfet 2.5/2, lvt input pair 0.6/20, mirror load of L=10
+       devices, 1.8 pF rail and 0.1 pF Miller capacitor, so the loop
+       crosses at 0.27 to 0.53 MHz and the rail follows a wake-up. The
+       unused VTAP string is gone. Rail within -3.5 to +3.4 mV over 1.62 to
+       1.98 V at 3 uA at every corner before the resize; with no load at
+       ff_hot +12.6 mV, a load the macro never presents (Digwake design
+       failures, sections 14 and 18).
+     - regulator_loop at the three corners in CI (row
+       regulator_phase_margin); regulator_line at the three corners,
+       signoff sim, outside CI.
    * - V7
      - The PTAT start-up fires once per RUN; the POR releases between 1.0
        and 1.69 V and does not re-arm at -40 C.
@@ -242,8 +246,12 @@ commit the README gives.
      - The first released period was 10.7% short, because IOSC was still
        settling at the release.
      - medium
-     - Not closed; see signoff/pending.
-     - wakeup bench, first_period_pct, at the three corners in CI.
+     - The faster rail brings IOSC up with the bias; the first released
+       period was within -2.41 to +2.78% at the three corners (wakeup
+       bench, signoff sim, 2026-12-23). The DAC line itself still settles
+       in about 9 us at tt (startup bench, iosc_settle_us).
+     - wakeup bench, first_period_pct, at the three corners in CI (row
+       first_period).
    * - V12
      - The schematics were grids with a label on every pin, and a missing
        brace silently renamed a net.
@@ -302,9 +310,11 @@ Review of the revised plan
    * - P5
      - The trim bench alone would take 2.7 to 4.4 CPU-hours.
      - medium
-     - A trim point from the running operating point with a 3.5 us settle
-       and a 50 ns maximum step costs 35 to 45 s of CPU on the schematic;
-       one point at each corner is compared with a point settled for 30 us
-       after a supply ramp. The extracted core is not drawn yet.
+     - A trim point from the running operating point with a 5.5 us settle,
+       three measured periods and a 50 ns maximum step costs about 50 s of
+       CPU on the schematic; one point at each corner is compared with a
+       point settled for 30 us after a supply ramp, and a point whose
+       period still moves is run again from a ramp (Digwake design
+       failures, sections 12 and 17). The extracted core is not drawn yet.
      - trim bench, start_check_pct, at each corner in CI (row
        trim_start).

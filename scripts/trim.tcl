@@ -159,6 +159,8 @@ proc trim::run {session_name folder temp vdd trim_code freq_code {mode settled}}
     if {[catch {trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period} result]} {
         if {[string match "ngspice ended*" $result]} {
             spice::restart session
+        } elseif {[string match "only 0 periods after *" $result] && $mode eq "settled"} {
+            set mode ramp
         } elseif {[string match "only * periods after *" $result]} {
             set period [expr {2.0 * $period}]
         } elseif {[string match "unsettled:*" $result]} {
