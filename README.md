@@ -32,61 +32,52 @@ held.
 
 ## 2 Results
 
-The table gives every row of the specification as the sign-off run judged
-it. All figures come from the schematic netlists in ngspice (no layout has
-been extracted yet, and the real-number model is not built). They were made
-by `signoff run signoff/digwake.toml` inside `.ci/run` on a clean clone of
-this repository on 2026-12-23 (commit 7294435), unless marked. Each cell
-holds the figure nearest to, or farthest past, its limit at that corner.
+The table gives every row as the last sign-off run judged it:
+`signoff run signoff/digwake.toml` inside `.ci/run` on a clean clone at
+commit 1a4d921 on 2026-12-23. All figures come from the schematic netlists
+in ngspice; no layout has been extracted yet, and the real-number model is
+not built. Each cell gives the least and greatest figure at that corner.
+That run ended SIGNOFF FAIL, because the trim bench at ff_hot and the
+supply_dip bench at ss_cold gave no figures; those rows and the missed ones
+stand in signoff/pending.
 
-| Row                    | Limit               | tt      | ss_cold | ff_hot  | mismatch at tt | Status   |
-|------------------------|---------------------|---------|---------|---------|----------------|----------|
-| freq_trimmed           | 0.99 to 1.01 MHz    | 1.0005  | -       | -       | -              | met      |
-| freq_trimmed_corners   | 0.99 to 1.01 MHz    | 1.0005  | 0.8161  | 1.0745* | -              | pending  |
-| drift                  | -3 to +3 %          | -1.60   | -4.64   | -4.33*  | -2.65          | pending  |
-| drift_stretch          | -1 to +1 %          | -1.60   | -4.64   | -4.33*  | -              | stretch, missed |
-| supply                 | -3 to +3 %          | -0.61   | -0.78   | -0.12*  | -0.68          | see below |
-| dac_steps              | 0 to 1 %            | 0.89    | 0.86    | 1.19    | 0.91           | pending  |
-| dac_span_low           | at most -20 %       | -21.99  | -21.12  | -24.33  | -              | met      |
-| dac_span_high          | at least 20 %       | 21.60   | 20.17   | 24.33   | -              | met      |
-| wakeup                 | at most 10 us       | 3.72    | 6.44    | 3.53    | -              | met      |
-| duty                   | 40 to 60 %          | 51.32   | 49.72   | 53.61   | 51.97          | met      |
-| runts                  | 0                   | 0       | 0       | 0       | -              | met      |
-| active_current         | at most 12 uA       | 8.58    | -       | -       | -              | met      |
-| powerdown              | at most 250 nA      | -       | -       | 34.5    | -              | met      |
-| powerdown_stretch      | at most 50 nA       | -       | -       | 34.5    | -              | stretch, met |
-| regulator_phase_margin | at least 45 deg     | 56.1    | 56.8    | 66.2    | -              | met      |
-| ptat_startup           | at most 5 us        | 1.34    | 1.49    | 1.12    | -              | met      |
-| model_agreement        | -1.5 to +1.5 %      | -       | -       | -       | -              | not built |
-| gate_bench, gate_reset | 0                   | -       | -       | -       | -              | not built |
-| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | - | -   | -       | -              | not built |
+| Row                    | Limit             | tt               | ss_cold          | ff_hot           | mismatch at tt   |
+|------------------------|-------------------|------------------|------------------|------------------|------------------|
+| freq_trimmed           | 0.99 to 1.01 MHz  | 0.9979           | -                | -                | -                |
+| freq_trimmed_corners   | 0.99 to 1.01 MHz  | 0.9979           | 0.8459 (missed)  | no figure        | -                |
+| drift                  | -3 to +3 %        | -0.12 to 0.05    | -0.34 to 0.30    | no figure        | -0.24 to 0.11    |
+| supply                 | -3 to +3 %        | -0.96 to 0.89    | -1.30 to 1.23    | no figure        | -1.09 to 1.02    |
+| dac_steps              | 0 to 1 %          | 0.56 to 0.93     | 0.55 to 0.91     | 0.60 to 0.98     | 0.48 to 0.94     |
+| dac_span_low           | at most -20 %     | -22.28           | -21.98           | -23.36           | -                |
+| dac_span_high          | at least 20 %     | 20.69            | 20.25            | 21.96            | -                |
+| wakeup                 | at most 10 us     | 4.02 to 6.33     | 6.36 to 9.85     | 2.87 to 4.76     | -                |
+| duty                   | 40 to 60 %        | 47.6 to 49.0     | 47.5 to 48.3     | 48.2 to 50.6     | 47.3 to 50.0     |
+| runts                  | 0                 | 0                | 0                | 0                | -                |
+| active_current         | at most 12 uA     | 8.69             | -                | -                | -                |
+| powerdown              | at most 250 nA    | -                | -                | 22.2 to 43.8     | -                |
+| regulator_phase_margin | at least 45 deg   | 56.7 to 72.1     | 53.6 to 67.6     | 73.1 to 83.2     | -                |
+| ptat_startup           | at most 5 us      | 1.49 to 1.51     | 2.06 to 2.10     | 1.15             | -                |
+| model_agreement, gate_bench, gate_reset, flow rows | | not built | | | |
 
-The figures marked * come from the trim bench at ff_hot in the first
-sign-off run on 2026-12-22 (commit 2df8a9d), whose trim search and sweep
-made the same frequencies. In the later run ngspice exited during one
-ff_hot transient late in the bench's session, so that run has no ff_hot
-trim figures. The same point ran cleanly in a fresh ngspice session, and the
-trim bench now reruns a point once in a new session when ngspice exits. The
-supply row is met at every corner in the figures above, but the sign-off run
-that includes this rerun has not been made. The mismatch column for supply,
-drift and duty gives the worst of five samples, and for dac_steps the worst
-of ten.
+Rows of the project's own, from the same run:
 
-The trim bench found TRIM 21 and FREQ 54 at tt, where the frequency is
-1.0005 MHz at 27 C and 1.8 V. At the held codes the frequency moves by
--1.60% at -40 C, -1.13% at -20 C, -0.57% at 0 C, +0.04% at 50 C, -0.43% at
-70 C and -1.12% at 85 C, and by at most 0.61% between 1.62 and 1.98 V. The
-curve is bowed, with its peak near 50 C. At ss_cold and ff_hot the codes end
-at the limits of their ranges (TRIM 31 and FREQ 63, TRIM 0 and FREQ 0), so
-the corners are not trimmed to 1 MHz yet. The pending list gives the
-figures and the reasons.
+| Row               | Limit            | tt              | ss_cold         | ff_hot          |
+|-------------------|------------------|-----------------|-----------------|-----------------|
+| trim_start        | -0.02 to 0.02 %  | -0.0146         | -0.0161         | no figure       |
+| ring_slope        | -5 to +5 %       | 1.42            | -               | -               |
+| ring_leakage      | at most 2 %      | 0.09            | 0.01            | 0.59            |
+| ring_mim_share    | at least 85 %    | 74.8 (missed)   | 78.5 (missed)   | 70.8 (missed)   |
+| ring_hold         | at most 50 mV    | 0               | 0               | 0               |
+| ring_restart      | at most 2 us     | 1.03            | 1.22            | 0.91            |
+| late_edges        | 0                | 0               | 0               | 0               |
+| first_period      | -3 to +3 %       | -0.11 to 1.98   | 0.39 to 2.88    | -1.74 to -1.27  |
+| dip_reset_release | 1.25 to 1.55 V   | 1.418           | no figure       | 2e-6 (missed)   |
+| dip_reset_rearm   | at least 1       | 1               | no figure       | 1               |
+| dip_runts         | 0                | 1 (missed)      | no figure       | 0               |
+| dip_recovery      | at most 10 us    | 5.24            | no figure       | 3.68            |
 
-The wake-up bench ramps the supply from zero and wakes the macro three
-times: after the ramp, 2 us after a disable (about 1 us after RUN falls), and
-after a 30 us sleep. A fourth run starts the gate's registers and the level
-shifter's latch at 1. Over the four wake-ups at tt the wake-up time was
-3.61 to 3.72 us, the duty cycle of the first five released periods 49.9 to
-51.3%, and no runt pulse occurred.
+The trim bench found TRIM 15 and FREQ 27 at tt and TRIM 28 and FREQ 63 at
+ss_cold. The planted fault dac_group_doubled was caught by dac_steps.
 
 ## 3 Set-up
 
@@ -158,26 +149,16 @@ not committed.
 
 ## 6 Run time
 
-One whole-circuit transient of the trim bench (20.4 us of the macro with
-its drivers: 579 MOSFETs in the macro, 675 with the drivers and the clock
-load) took 94 s of CPU time at tt, in a single ngspice run of the trim
-bench's deck on 2026-12-23 while a sign-off run loaded every core. The
-relative tolerance of 1e-4 that keeps the gate's registers from flipping
-(Digwake design failures, section 2) made the 103 us wake-up transient at
-tt take 1.6 times as long as the default tolerance.
+The last whole run of `.ci/run` (commit 1a4d921, 2026-12-23) took 41
+minutes of wall time on 8 cores and 4.08 CPU-hours (user and system time
+from /usr/bin/time), over the 3 CPU-hour budget. The run before it (commit
+fa95375) took 33 minutes and 3.09 CPU-hours. The trim bench's eight runs
+(three corners and five mismatch samples, each about 22 points of about
+50 s) take most of it.
 
-The first whole run of `.ci/run` on 8 cores took 52 minutes 48 seconds of
-wall time and 6.0 hours of CPU time, measured by /usr/bin/time on
-2026-12-22. That is longer than the 30 minutes planned. The trim bench
-dominates: each of its eight runs (three corners and five mismatch samples)
-makes about 24 whole-circuit transients in one ngspice session, and the
-wake-up bench, which makes its own trim search before it wakes the macro,
-comes second.
-
-The second whole run, on 2026-12-23 (commit 7294435), took 1 hour 3
-minutes of wall time and 7.7 hours of CPU time, with a longer measuring
-window in the trim bench for the slow corner. Both runs stay inside the
-2 hour limit of CI, but not inside the planned 30 minutes.
+The main job `make wake` took 11.1 minutes of wall time and 31 minutes of
+CPU time on 8 cores (/usr/bin/time, 2026-12-23, on the circuit of commit
+f5af199, before the DAC base, reset and rail changes).
 
 ## 7 Open items
 
