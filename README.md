@@ -44,9 +44,9 @@ stand in signoff/pending.
 | Row                    | Limit             | tt               | ss_cold          | ff_hot           | mismatch at tt   |
 |------------------------|-------------------|------------------|------------------|------------------|------------------|
 | freq_trimmed           | 0.99 to 1.01 MHz  | 0.9979           | -                | -                | -                |
-| freq_trimmed_corners   | 0.99 to 1.01 MHz  | 0.9979           | 0.8459 (missed)  | no figure        | -                |
-| drift                  | -3 to +3 %        | -0.12 to 0.05    | -0.34 to 0.30    | no figure        | -0.24 to 0.11    |
-| supply                 | -3 to +3 %        | -0.96 to 0.89    | -1.30 to 1.23    | no figure        | -1.09 to 1.02    |
+| freq_trimmed_corners   | 0.99 to 1.01 MHz  | 0.9979           | 0.8459 (missed)  | 1.1835 (missed)* | -                |
+| drift                  | -3 to +3 %        | -0.12 to 0.05    | -0.34 to 0.30    | -0.43 to 0.11*   | -0.24 to 0.11    |
+| supply                 | -3 to +3 %        | -0.96 to 0.89    | -1.30 to 1.23    | -0.54 to 0.48*   | -1.09 to 1.02    |
 | dac_steps              | 0 to 1 %          | 0.56 to 0.93     | 0.55 to 0.91     | 0.60 to 0.98     | 0.48 to 0.94     |
 | dac_span_low           | at most -20 %     | -22.28           | -21.98           | -23.36           | -                |
 | dac_span_high          | at least 20 %     | 20.69            | 20.25            | 21.96            | -                |
@@ -63,7 +63,7 @@ Rows of the project's own, from the same run:
 
 | Row               | Limit            | tt              | ss_cold         | ff_hot          |
 |-------------------|------------------|-----------------|-----------------|-----------------|
-| trim_start        | -0.02 to 0.02 %  | -0.0146         | -0.0161         | no figure       |
+| trim_start        | -0.02 to 0.02 %  | -0.0146         | -0.0161         | -0.0036*        |
 | ring_slope        | -5 to +5 %       | 1.42            | -               | -               |
 | ring_leakage      | at most 2 %      | 0.09            | 0.01            | 0.59            |
 | ring_mim_share    | at least 85 %    | 74.8 (missed)   | 78.5 (missed)   | 70.8 (missed)   |
@@ -76,8 +76,12 @@ Rows of the project's own, from the same run:
 | dip_runts         | 0                | 1 (missed)      | no figure       | 0               |
 | dip_recovery      | at most 10 us    | 5.24            | no figure       | 3.68            |
 
-The trim bench found TRIM 15 and FREQ 27 at tt and TRIM 28 and FREQ 63 at
-ss_cold. The planted fault dac_group_doubled was caught by dac_steps.
+The figures marked * come from `signoff sim signoff/digwake.toml trim
+--corner ff_hot` at commit d4260bf, after the sign-off run's trim bench had
+stopped at ff_hot on a settled point with no clock; such a point now runs
+again from a supply ramp. No whole sign-off run has been made since. The
+trim bench found TRIM 15 and FREQ 27 at tt, TRIM 28 and FREQ 63 at ss_cold
+and TRIM 4 and FREQ 0 at ff_hot. The planted fault dac_group_doubled was caught by dac_steps.
 
 ## 3 Set-up
 
