@@ -37,19 +37,9 @@ proc bench_batch {points} {
         }
         foreach point $wave {index job} $jobs {
             lassign $point temp vdd trim_code freq_code
-            set mode settled
             if {[catch {trim::finish_run sessions($index) $job [file join $folder run_$index.txt]} result]} {
-                if {[string match "ngspice ended*" $result]} {
-                    spice::restart sessions($index)
-                } elseif {[string match "only 0 periods after *" $result]} {
-                    set mode ramp
-                } elseif {[string match "only * periods after *" $result]} {
-                    set trim::period_guess [expr {2.0 * $trim::period_guess}]
-                } elseif {[string match "unsettled:*" $result]} {
-                    set mode ramp
-                } else {
-                    error $result
-                }
+                lassign [trim::retry sessions($index) $result settled $trim::period_guess] \
+                    mode trim::period_guess
                 set result [trim::run sessions($index) $folder $temp $vdd $trim_code $freq_code $mode]
             } else {
                 dict set result mode settled

@@ -146,28 +146,37 @@ proc trim::run_once {session_name folder temp vdd trim_code freq_code mode perio
     return [trim::finish_run session $job [file join $folder run.txt]]
 }
 
+# What to change before a failed point runs once more: a settled point with
+# no clock, or whose period still moved, runs from a supply ramp; a window
+# that held too few periods runs with the period doubled. ngspice 45 has been
+# seen to exit during a transient late in a long session of resets, where the
+# same point runs cleanly in a fresh session, so the session is restarted.
+# Any other failure stands. Returns the mode and period for the next run.
+proc trim::retry {session_name message mode period} {
+    upvar 1 $session_name session
+    if {[string match "ngspice ended*" $message]} {
+        spice::restart session
+    } elseif {[string match "only 0 periods after *" $message] && $mode eq "settled"} {
+        set mode ramp
+    } elseif {[string match "only * periods after *" $message]} {
+        set period [expr {2.0 * $period}]
+    } elseif {[string match "unsettled:*" $message]} {
+        set mode ramp
+    } else {
+        error $message
+    }
+    return [list $mode $period]
+}
+
 # The window is sized from the last period seen, with room for a point 15%
-# slower. A window that holds too few periods is run once more with the
-# period doubled, and an unsettled point once more from a supply ramp. ngspice 45 has been seen
-# to exit during a transient late in a long session of resets, where the same
-# point runs cleanly in a fresh session; the point is then run once more in a
-# new session. A second failure of either kind stands.
+# slower. A point that fails runs once more as trim::retry says, and a
+# second failure stands.
 proc trim::run {session_name folder temp vdd trim_code freq_code {mode settled}} {
     variable period_guess
     upvar 1 $session_name session
     set period $period_guess
     if {[catch {trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period} result]} {
-        if {[string match "ngspice ended*" $result]} {
-            spice::restart session
-        } elseif {[string match "only 0 periods after *" $result] && $mode eq "settled"} {
-            set mode ramp
-        } elseif {[string match "only * periods after *" $result]} {
-            set period [expr {2.0 * $period}]
-        } elseif {[string match "unsettled:*" $result]} {
-            set mode ramp
-        } else {
-            error $result
-        }
+        lassign [trim::retry session $result $mode $period] mode period
         set result [trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period]
     }
     set period_guess [expr {$trim::period_room / [dict get $result hz]}]
