@@ -436,7 +436,11 @@ Fix
    The trim bench compares the later half of each window's periods with
    the earlier half, and a point whose period moved more than 0.5% is run
    again from a supply ramp. The 0 C point of sample 2 then read 0.998 MHz,
-   in line with its neighbours (same deck, outside CI).
+   in line with its neighbours (same deck, outside CI). In the sign-off run
+   of commit 1a4d921 a settled point at ff_hot (85 C, TRIM 4, FREQ 0) gave
+   no clock at all, and the trim bench stopped there. Such a point now runs
+   from a ramp as well; the trim bench at ff_hot then read 1.1830 MHz for
+   it and 1.1835 MHz at 27 C (signoff sim at ff_hot, commit d4260bf).
 
 18. Rail overshoot and slow gate on the smaller rail
 ====================================================
