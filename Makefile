@@ -13,6 +13,7 @@ $(foreach file,$(KIT_FILES),$(if $(wildcard $(file)),,$(error kit file $(file) i
 LEAVES    := ptat ctat dac regulator ring shifter
 CONFIGS   := $(wildcard signoff/*.toml)
 SIGNOFF   := signoff/digwake.toml
+JOBS      ?= $(shell nproc)
 
 export TMPDIR := /tmp
 
@@ -47,7 +48,7 @@ check:
 	tclsh tests/run.tcl
 
 trim: build
-	signoff sim $(SIGNOFF) trim --corner tt
+	signoff sim -j $(JOBS) $(SIGNOFF) trim --corner tt
 
 wake: build
 	tclsh scripts/main_job.tcl
@@ -58,7 +59,7 @@ CORNERS := tt ss_cold ff_hot
 
 sweeps: build
 	@for bench in $(SWEEPS); do for corner in $(CORNERS); do \
-	    signoff sim $(SIGNOFF) $$bench --corner $$corner --samples 0 || exit 1; \
+	    signoff sim -j $(JOBS) $(SIGNOFF) $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
 
 # Each block's shortest bench and the trim bench at slow and cold and at the
@@ -68,7 +69,7 @@ CROSSING_CORNERS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 
 crossings: build
 	@for bench in $(CROSSING_BENCHES); do \
-	    signoff sim studies/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0; \
+	    signoff sim -j $(JOBS) studies/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0; \
 	done
 	tclsh scripts/record.tcl doc/crossings.rst "Digwake at the crossings" crossings $(CROSSING_BENCHES)
 
@@ -77,7 +78,7 @@ crossings: build
 SEED := 1001
 
 seeds: build
-	-signoff sim $(SIGNOFF) trim --corner tt --seed $(SEED) --samples 20
+	-signoff sim -j $(JOBS) $(SIGNOFF) trim --corner tt --seed $(SEED) --samples 20
 	tclsh scripts/record.tcl --runs doc/fresh_seeds.rst "Digwake trimmed at 20 fresh seeds" \
 	    digwake trim trim_code freq_code freq_mhz drift_pct supply_pct start_check_pct
 
