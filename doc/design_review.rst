@@ -43,19 +43,23 @@ the README gives, unless another run is named.
    * - R3
      - A 1:1 PTAT to CTAT split leaves the sum at about +1000 ppm/K.
      - high
-     - The split was set from simulated slopes: 12 PTAT output units and a
-       VTAP of 0.23 V. The first split left the slope at -4.6% (Digwake
+     - The split was set from simulated slopes: IPTAT from 30 fixed units
+       and TRIM groups of 16, 8, 4, 2 and 1 units, and ICTAT from a device
+       held one threshold above a resistor string tap on the rail, so TRIM
+       moves IPTAT alone. The first split left the slope at -4.6% (Digwake
        design failures, section 5).
-     - trim bench at tt: TRIM 21, drift -1.60% to +0.04%.
+     - trim bench at tt in the sign-off run of commit 1a4d921: TRIM 15,
+       FREQ 27, drift -0.12% to +0.05%.
    * - R4
      - Regular-threshold inverters on a 1.2 V rail give the ring a minimum
        period near 27 C, so both ends of the range run slow.
      - high
-     - lvt inverters and starving devices, 5 um wide. The MIM is then about
-       two thirds of each node's capacitance, short of four fifths, which
-       stands as an open item.
-     - ring study bench, 26 temperatures at each corner: no turning point;
-       slopes -1870, -1190 and -2610 ppm/K at tt, ss_cold, ff_hot.
+     - lvt inverters and starving devices, and a 7 by 7 um MIM on each
+       node. The MIM falls short of 85% of each node's capacitance, which
+       stands in the pending list.
+     - ring bench at the three corners in the sign-off run of commit
+       1a4d921: ring_slope 1.42% at tt, ring_mim_share 74.8%, 78.5% and
+       70.8% at tt, ss_cold and ff_hot.
    * - R5
      - The curvatures of the PTAT and CTAT currents bow the sum by 1.8% or
        more.
