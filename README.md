@@ -111,7 +111,9 @@ wake-up bench on three, side by side. The other targets are listed below.
 | `make signoff`  | `signoff run` on every configuration in signoff/                       |
 
 The trim and wake-up benches read `DIGWAKE_WORKERS`, the number of ngspice
-sessions to run side by side (one when it is unset). `.ci/run` builds
+sessions to run side by side (one when it is unset). The targets that call
+`signoff sim` take `JOBS`, the number of bench runs side by side (all cores
+when it is unset), for example `make seeds JOBS=3`. `.ci/run` builds
 everything from source, runs the tests and runs `signoff run` on every
 configuration in signoff/.
 
