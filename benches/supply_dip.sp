@@ -83,15 +83,29 @@ tran 5n 56u 0 50n
 let failed = 0
 
 * ---------------------------------------------------------------- reset release and re-arm
+* The release is searched from VDD = 50 mV on. Below two thermal voltages
+* no gate has gain, and in the first picoseconds of the ramp PORB couples to
+* a few microvolts above VDD/2. A reset already high at 50 mV is released
+* there, and that VDD is the figure.
 let porb_margin = v(xdut.porb) - 0.5*v(vdd)
+let vdd_live = -1
+let margin_live = -1e3
 let release_ramp = -1
 let porb_dip = -1
 let release_dip = -1
 let porb_end = -1
-meas tran release_ramp find v(vdd) when porb_margin=0 rise=1
+meas tran vdd_live when v(vdd)=0.05 rise=1
+if vdd_live > 0
+  meas tran margin_live find porb_margin at=$&vdd_live
+  if margin_live > 0
+    let release_ramp = 0.05
+  else
+    meas tran release_ramp find v(vdd) when porb_margin=0 rise=1 td=$&vdd_live
+  end
+end
 meas tran porb_dip max v(xdut.porb) from=32u to=41u
 meas tran porb_end find porb_margin at=55u
-if release_ramp < 0 | porb_dip < 0
+if release_ramp < 0 | porb_dip < 0 | margin_live < -100
   let failed = 1
 end
 
@@ -135,8 +149,11 @@ let above  = clk_low gt 0
 let points = length(above)
 let early  = above[0,points-2]
 let late   = above[1,points-1]
-let rises  = mean(late gt early)*(points-1)
-let falls  = mean(early gt late)*(points-1)
+* The counts are rounded: the mean times the length can land a few parts
+* in 1e16 above a whole number, which failed the check below whenever a
+* pulse was cut by the end of the run.
+let rises  = floor(mean(late gt early)*(points-1) + 0.5)
+let falls  = floor(mean(early gt late)*(points-1) + 0.5)
 let pulses = falls
 if rises < falls | rises > falls + 1
   let failed = 1
