@@ -56,10 +56,10 @@ proc forced_nodes {root} {
             set instance [string tolower $instance]
             lappend nodes "v(xdut.xgate.$instance.a_1108_47#)" high
             lappend nodes "v(xdut.xgate.$instance.a_1283_21#)" low
-        } elseif {[regexp {^(X\S+)\s.*sky130_fd_sc_hd__dlxtp_1\s*$} $line -> instance]} {
+        } elseif {[regexp {^(X\S+)\s.*sky130_fd_sc_hd__dlxtn_1\s*$} $line -> instance]} {
             set instance [string tolower $instance]
             lappend nodes "v(xdut.xgate.$instance.a_560_47#)" high
-            lappend nodes "v(xdut.xgate.$instance.a_713_21#)" low
+            lappend nodes "v(xdut.xgate.$instance.a_715_21#)" low
         }
     }
     close $handle

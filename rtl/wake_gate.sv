@@ -51,19 +51,22 @@ module wake_gate (
 
     // Release latch
     // Transparent while CLKR is low, so the release moves only between
-    // high phases and the gated clock cannot be cut short. EN low clears the
-    // chain at once: during a low phase the release follows at once, and
-    // during a high phase as soon as CLKR falls.
+    // high phases and the gated clock cannot be cut short. EN low or PORB
+    // low clears the chain at once: during a low phase the release follows
+    // at once, and during a high phase as soon as CLKR falls. PORB does not
+    // clear the latch directly, because a reset in a supply dip lands at
+    // any phase of the clock. While PORB is low the shifter holds CLKR low,
+    // at once on the ramp and at the latest a fixed delay after PORB falls.
     always_latch begin
-        if (!porb)
-            release_q = 1'b0;
-        else if (!clkr)
+        if (!clkr)
             release_q = stage[6];
     end
 
     // Outputs
+    // RUN stays high until a released high phase ends, so that the ring is
+    // not stopped under it.
     assign clk  = clkr & release_q;
-    assign run  = porb & (en | release_q);
+    assign run  = release_q | (porb & en);
     assign runb = ~run;
 
 endmodule

@@ -90,18 +90,44 @@ C {ipin.sym} 340 120 0 0 {name=p24 lab=OUT}
 C {ipin.sym} 520 180 0 0 {name=p25 lab=OUTB}
 C {ipin.sym} -120 0 0 0 {name=p10 lab=RUN}
 C {opin.sym} 1460 160 0 0 {name=p49 lab=CLKR}
-T {Hold: NAND of RUN and PORB} -100 -200 0 0 0.4 0.4 {}
+T {Hold: NAND of RUN with PORB or its delayed copy} -100 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -30 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 120 0 0 0 {name=MPN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 0 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 -30 0 1 {name=l6 sig_type=std_logic lab=VDD}
+N 140 -70 140 -30 {lab=HOLDUP}
+C {lab_wire.sym} 140 -50 0 0 {name=w210 sig_type=std_logic lab=HOLDUP}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -100 0 0 {name=MPND L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 -100 0 1 {name=l170 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 -130 0 1 {name=l171 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 -100 0 0 {name=l172 sig_type=std_logic lab=PORBD}
 C {sky130_fd_pr/nfet_01v8.sym} 120 120 0 0 {name=MNN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 120 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 120 220 0 0 {name=MNN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 220 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 250 0 1 {name=l9 sig_type=std_logic lab=VSS}
+N 140 190 240 190 {lab=NANDMID}
+C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=MNND L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 220 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 250 0 1 {name=l174 sig_type=std_logic lab=VSS}
+N 200 220 200 300 {lab=PORBD}
+C {lab_pin.sym} 200 300 0 0 {name=l175 sig_type=std_logic lab=PORBD}
+T {PORBD holds RUN in command
+for a high phase under way
+when PORB falls} 260 260 0 0 0.25 0.25 {}
+T {Hold delay} -120 340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 420 0 0 {name=RD[15:0] W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 390 0 1 {name=l176 sig_type=std_logic lab=PORB,delay[14:0]}
+C {lab_pin.sym} 0 450 0 1 {name=l177 sig_type=std_logic lab=delay[14:0],PORBD}
+C {lab_pin.sym} -20 420 0 0 {name=l178 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 420 0 0 {name=CDELAY model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 390 0 1 {name=l179 sig_type=std_logic lab=PORBD}
+C {lab_pin.sym} 160 450 0 1 {name=l180 sig_type=std_logic lab=VSS}
+T {16 units, 1.6 MOhm, and 0.66 pF:
+PORBD crosses half of a 1 V supply
+0.7 to 1.1 us after PORB falls,
+longer than a high phase} -160 480 0 0 0.25 0.25 {}
 T {minimum size} -60 -80 0 0 0.25 0.25 {}
 C {lab_pin.sym} 80 -40 0 0 {name=l11 sig_type=std_logic lab=PORB}
 C {lab_wire.sym} 300 60 0 0 {name=w12 sig_type=std_logic lab=HOLD}
@@ -381,7 +407,7 @@ C {capa.sym} 0 1440 0 0 {name=CW1[16:0] m=1 value=2f footprint=1206 device="wire
 C {lab_wire.sym} 0 1410 0 0 {name=w96 sig_type=std_logic lab=OUT,OUTB,RUN,CLKR,PORB,VREF,HOLD,SHIFTA,SHIFTB,SCHMITT,TAP,COMPARE,SENSE,SENSEB,LATCH,LATCHB,PORN}
 C {lab_pin.sym} 0 1470 0 0 {name=l97 sig_type=std_logic lab=VSS}
 N 0 1570 0 1540 {}
-C {capa.sym} 0 1600 0 0 {name=CW2[9:0] m=1 value=1f footprint=1206 device="wire load"}
-C {lab_wire.sym} 0 1570 0 0 {name=w98 sig_type=std_logic lab=NANDMID,SCHMITTP,SCHMITTN,NORMID,DIVIDER,TAIL,MIRROR,COMPAREB,PORMID,FOOT}
+C {capa.sym} 0 1600 0 0 {name=CW2[10:0] m=1 value=1f footprint=1206 device="wire load"}
+C {lab_wire.sym} 0 1570 0 0 {name=w98 sig_type=std_logic lab=NANDMID,SCHMITTP,SCHMITTN,NORMID,DIVIDER,TAIL,MIRROR,COMPAREB,PORMID,FOOT,HOLDUP}
 C {lab_pin.sym} 0 1630 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {opin.sym} 1360 770 0 0 {name=p95 lab=PORB}
