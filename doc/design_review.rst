@@ -213,9 +213,12 @@ commit the README gives.
        high: a 0.8 V dip for 10 us restarts IPTAT in 0.9 to 1.4 us. The
        POR compares a divided VDD with VREF and latches, and a supply sense
        clears it in a dip: release at 1.39 to 1.43 V on a 10 us ramp and
-       1.42 V at -40 C, re-armed in every dip. Not closed: one runt as the
-       reset falls in the dip at tt, and the clock back 14.1 us after the
-       dip at ss_cold (Digwake design failures, section 16).
+       1.42 V at -40 C, re-armed in every dip. A reset in a high phase
+       lets it finish: the gate clears its release while CLKR is low, and a
+       delayed copy of PORB ends a high phase that the stalled shifter
+       holds. No runt in the dip, and the clock back 5.60, 9.88 and 3.68 us
+       after it at tt, ss_cold and ff_hot (Digwake design failures,
+       sections 16 and 20).
      - startup bench (ptat_dip_recover_us) and supply_dip bench (rows
        dip_reset_release, dip_reset_rearm, dip_runts, dip_recovery) at the
        three corners in CI; shifter bench at ff_hot, signoff sim,

@@ -412,9 +412,7 @@ Cause
    recovery at ss_cold was not explained.
 
 Fix
-   Not closed. A reset that cannot cut a released high phase, for example
-   a clear of the gate's release taken while CLKR is low with the supply
-   sense as a backstop, would remove the race.
+   Not closed here. Section 20 gives the fix that was taken.
 
 17. Settled trim points that never settled
 ==========================================
@@ -472,3 +470,62 @@ Fix
    is 9.57 us. A 0.6 uA tail with a 0.24 pF Miller capacitor was tried and
    slowed the ss_cold wake-up to 11.7 us, since the larger capacitor holds
    the gate up harder.
+
+19. Supply dip bench without figures or with a false release
+============================================================
+
+Failure
+   At ss_cold the supply dip bench stopped with "a measure found nothing",
+   though every measure in its log had found a value. At ff_hot it read a
+   release of the power-on reset at 2e-6 V (supply_dip bench, schematic,
+   2026-12-23).
+
+Cause
+   Both were faults of the bench. The rising and falling edges of CLK were
+   counted as the mean of a comparison vector times its length. The ss_cold
+   run ends in a high phase of CLK, so there is one rise more than falls,
+   and the rise count came out 1.8e-15 above 13, which the check read as
+   two more. At ff_hot PORB stood at 0.76 of VDD at the first step of the
+   ramp, with VDD at 1.2 uV, and fell below VDD/2 a few picoseconds later.
+   No device conducts at such a supply, so the coupling was capacitive
+   only, and PORB then stayed below a tenth of VDD up to its release at
+   1.39 V. The bench took the first crossing of VDD/2 as the release.
+
+Fix
+   The counts are rounded to whole numbers, and the release is searched
+   from VDD = 50 mV on. A PORB that is already above VDD/2 there counts as
+   released at 50 mV, so an early release still fails the row. The bench
+   read releases of 1.418, 1.432 and 1.393 V at tt, ss_cold and ff_hot,
+   with the gate of section 20 (supply_dip bench, schematic, signoff sim,
+   2026-12-23).
+
+20. Runt as the reset falls in a dip
+====================================
+
+Failure
+   The supply dip bench counted one runt at tt. The reset fell in the dip
+   110 ns after a CLKR rising edge, and CLK fell with it (supply_dip bench,
+   schematic, 2026-12-23).
+
+Cause
+   A falling PORB cut the high phase on three paths at once. It cleared the
+   gate's release latch directly, it took RUN low through the gate, and it
+   raised the shifter's HOLD, which pulls CLKR low. The supply sense trips
+   at a moment set by the supply alone, so it can land anywhere in a
+   period.
+
+Fix
+   PORB now clears the gate's counting chain only. The release latch takes
+   the cleared chain while CLKR is low, and RUN is the release, or PORB
+   with EN, so RUN stays high until a high phase under way has ended. HOLD
+   is the NAND of RUN with PORB or PORBD, a copy of PORB delayed through
+   1.6 MOhm and a 0.66 pF MIM. On a supply ramp PORB and PORBD are both
+   low, so CLKR is held low from the start as before. In a dip the ring's
+   swing on the collapsing rail can no longer flip the level shifter, and
+   CLKR may then stay high. PORBD ends such a high phase. In one run of the
+   bench deck with internal nodes saved (tt, outside CI) PORB fell 4 ns
+   after a CLKR rising edge, the ring's output fell 1.16 us later without
+   flipping the shifter, and CLK fell 1.88 us after its rise, when PORBD
+   took CLKR low. The supply dip bench counts no runt at tt, ss_cold and
+   ff_hot, and the clock is back 5.60, 9.88 and 3.68 us after VDD passes
+   1.55 V (supply_dip bench, schematic, signoff sim, 2026-12-23).
