@@ -84,9 +84,9 @@ let failed = 0
 
 * ---------------------------------------------------------------- reset release and re-arm
 * The release is searched from VDD = 50 mV on. Below two thermal voltages
-* no gate has gain, and in the first picoseconds of the ramp PORB couples to
-* a few microvolts above VDD/2. A reset already high at 50 mV is released
-* there, and that VDD is the figure.
+* no gate has gain, and at the first steps of the ramp, with VDD at a few
+* microvolts, PORB couples above VDD/2. A reset already high at 50 mV is
+* released there, and that VDD is the figure.
 let porb_margin = v(xdut.porb) - 0.5*v(vdd)
 let vdd_live = -1
 let margin_live = -1e3
