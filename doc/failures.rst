@@ -529,3 +529,11 @@ Fix
    took CLKR low. The supply dip bench counts no runt at tt, ss_cold and
    ff_hot, and the clock is back 5.60, 9.88 and 3.68 us after VDD passes
    1.55 V (supply_dip bench, schematic, signoff sim, 2026-12-23).
+
+   The backstop is slow at ss_cold. There PORB fell 0.80 us into a high
+   phase that the stalled shifter held, and CLK stayed high for 5.66 us.
+   At 0.8 V and -40 C the two series pfets of HOLD's pull-up are so weak
+   that HOLD rose only with PORBD at 0.09 V, 3.6 us after PORB fell, and
+   the gate's AND took another 0.9 us to bring CLK down (same kind of run
+   at ss_cold, outside CI). That pulse is whole, but a faster backstop
+   would need a HOLD stage sized for the dipped supply.
