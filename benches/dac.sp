@@ -5,8 +5,11 @@ dac bench: frequency steps of the core at each binary carry
 * The core takes ISUM from the macro's own ptat and ctat at TRIM 16 and runs
 * from the regulator's rail. Each code starts from the running operating
 * point, with the first ring node pulled low so that the ring starts at
-* once, and its frequency is the mean of four periods after 3 us. The 13 us
-* window holds them for any frequency above 0.5 MHz.
+* once, and its frequency is the mean of four periods after 3 us. The codes
+* run in rising order, and each window ends five periods of the code before,
+* with 5% room, after 3 us. The first code, and any code that then shows
+* fewer than five rises, runs the full 13 us window, which holds them for any
+* frequency above 0.5 MHz.
 
 .include spice/core.spice
 
@@ -60,16 +63,31 @@ set num_threads=1
 save v(out)
 
 * ---------------------------------------------------------------- one run per code
+set window = 13u
 foreach code 0 1 2 3 4 7 8 15 16 31 32 63
   alterparam freq = $code
   reset
-  tran 2n 13u 0 50n
+  tran 2n $window 0 50n
   let ta = -1
   let tb = -1
   meas tran ta when v(out)=0.6 rise=1 td=3u
   meas tran tb when v(out)=0.6 rise=5 td=3u
+
+  * too few rises: full window
+  if tb < 0
+    destroy all
+    reset
+    tran 2n 13u 0 50n
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(out)=0.6 rise=1 td=3u
+    meas tran tb when v(out)=0.6 rise=5 td=3u
+  end
+
   let f = 4/(tb - ta)
   set f_$code = $&f
+  let next = 3u + 5*1.05/f
+  set window = $&next
   destroy all
 end
 
