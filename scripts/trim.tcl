@@ -39,6 +39,12 @@ namespace eval trim {
     variable base      101
     variable target_hz 1.0e6
 
+    # The end-to-end slope falls by 0.48 to 0.60 points for each TRIM code at
+    # every corner and sample, and the ring's frequency follows IOSC to the
+    # power of about 0.9. Both only place the first codes that the search runs.
+    variable trim_rise -0.005
+    variable dac_power 0.9
+
     # a code whose error is under this fraction of one code's step is kept
     # without running its neighbour
     variable near      0.3
@@ -236,16 +242,22 @@ proc trim::slope {cache_name measure trim_code} {
     return [expr {$hot_hz / $cold_hz - 1.0}]
 }
 
-# TRIM: secant on the end-to-end slope, then the better neighbour.
+# TRIM: a first step by the slope's usual change per code, then a secant on
+# the end-to-end slope, then the better neighbour.
 proc trim::find_trim {cache_name measure} {
     variable trim_mid
     variable trim_max
+    variable trim_rise
     upvar 1 $cache_name cache
 
     set slopes [dict create]
     set first $trim_mid
     dict set slopes $first [trim::slope cache $measure $first]
-    set second [expr {[dict get $slopes $first] > 0 ? $first + 8 : $first - 8}]
+    set second [expr {round($first - [dict get $slopes $first] / $trim_rise)}]
+    if {$second == $first} {
+        set second [expr {[dict get $slopes $first] / $trim_rise > 0 ? $first - 1 : $first + 1}]
+    }
+    set second [trim::clamp $second 0 $trim_max]
     dict set slopes $second [trim::slope cache $measure $second]
 
     set rise [expr {([dict get $slopes $second] - [dict get $slopes $first]) / double($second - $first)}]
@@ -274,42 +286,42 @@ proc trim::find_trim {cache_name measure} {
     return $best
 }
 
-# FREQ: secant on frequency against code at 27 C, then the better neighbour.
+# FREQ: the first code from the 27 C frequency at FREQ 32, read between the
+# slope points of the found TRIM, and the DAC's law; then one code at a time
+# towards the target until two neighbours bracket it, and the nearer of them.
 proc trim::find_freq {cache_name measure trim_code} {
+    variable cold
+    variable hot
     variable room
     variable nominal
     variable freq_mid
     variable freq_max
     variable base
+    variable dac_power
     variable target_hz
     upvar 1 $cache_name cache
 
-    set found [dict create]
-    set first $freq_mid
-    dict set found $first [dict get [trim::point cache $measure $room $nominal $trim_code $first] hz]
-    set second [expr {round(($base + $first) * $target_hz / [dict get $found $first] - $base)}]
-    set second [trim::clamp $second 0 $freq_max]
-    if {$second == $first} {
-        set second [expr {[dict get $found $first] < $target_hz ? $first + 1 : $first - 1}]
-    }
-    dict set found $second [dict get [trim::point cache $measure $room $nominal $trim_code $second] hz]
+    set cold_hz [dict get [trim::point cache $measure $cold $nominal $trim_code $freq_mid] hz]
+    set hot_hz  [dict get [trim::point cache $measure $hot  $nominal $trim_code $freq_mid] hz]
+    set estimate [expr {$cold_hz + ($hot_hz - $cold_hz) * ($room - $cold) / double($hot - $cold)}]
+    set code [expr {round(($base + $freq_mid) * pow($target_hz / $estimate, 1.0 / $dac_power) - $base)}]
+    set code [trim::clamp $code 0 $freq_max]
 
-    set rise [expr {([dict get $found $second] - [dict get $found $first]) / double($second - $first)}]
-    if {$rise <= 0} {
-        error "frequency does not rise with FREQ ($first and $second)"
-    }
-    set guess [expr {round($first + ($target_hz - [dict get $found $first]) / $rise)}]
-    set guess [trim::clamp $guess 0 $freq_max]
-    if {![dict exists $found $guess]} {
-        dict set found $guess [dict get [trim::point cache $measure $room $nominal $trim_code $guess] hz]
-    }
-    set neighbour [expr {[dict get $found $guess] < $target_hz ? $guess + 1 : $guess - 1}]
-    set close [expr {abs([dict get $found $guess] - $target_hz) < $trim::near * abs($rise)}]
-    if {!$close && $neighbour >= 0 && $neighbour <= $freq_max && ![dict exists $found $neighbour]} {
-        dict set found $neighbour [dict get [trim::point cache $measure $room $nominal $trim_code $neighbour] hz]
+    set found [dict create $code [dict get [trim::point cache $measure $room $nominal $trim_code $code] hz]]
+    set step [expr {[dict get $found $code] < $target_hz ? 1 : -1}]
+    while {$code + $step >= 0 && $code + $step <= $freq_max} {
+        set next [expr {$code + $step}]
+        dict set found $next [dict get [trim::point cache $measure $room $nominal $trim_code $next] hz]
+        if {([dict get $found $next] - [dict get $found $code]) * $step <= 0} {
+            error "frequency does not rise with FREQ ($code and $next)"
+        }
+        if {([dict get $found $next] < $target_hz ? 1 : -1) != $step} {
+            break
+        }
+        set code $next
     }
 
-    set best $guess
+    set best $code
     dict for {code value} $found {
         if {abs($value - $target_hz) < abs([dict get $found $best] - $target_hz)} {
             set best $code

@@ -93,11 +93,52 @@ test::case "a guess far from a code's edge keeps its neighbour unrun" {
     set model [list model_point [expr {1e6 / 147.0}] 21.1 -0.004]
     lassign [trim::search cache $model] trim_code freq_code
     test::equal $trim_code 21 TRIM
-    foreach code {20 22} {
-        if {[dict exists $cache [list -40 1.8 $code 32]]} {
-            error "TRIM $code was run"
-        }
+    if {[dict exists $cache [list -40 1.8 22 32]]} {
+        error "TRIM 22 was run"
     }
+}
+
+test::case "the second TRIM code comes from the slope's usual change per code" {
+    set cache [dict create]
+    # slope -0.005 per code, zero at 19.2: 16 and then 19 are the only codes run
+    set model [list model_point [expr {1e6 / 147.0}] 19.2 -0.005]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $trim_code 19 TRIM
+    set codes [lsort -integer -unique [lmap key [dict keys $cache] {
+        if {[lindex $key 0] != -40} continue
+        lindex $key 2
+    }]]
+    test::equal $codes {16 19} "TRIM codes run"
+}
+
+test::case "FREQ runs codes one at a time until two bracket the target" {
+    set cache [dict create]
+    # a weak DAC of 0.4% a code with 1 MHz at FREQ 40: its law places the
+    # first code at 37
+    proc weak_dac {temp vdd trim_code freq_code} {
+        set slope [expr {0.004 * ($trim_code - 16)}]
+        set hz [expr {1e6 * (1 + 0.004 * ($freq_code - 40)) * (1 + $slope * ($temp - 27) / 125.0)}]
+        return [dict create hz $hz idd 0]
+    }
+    lassign [trim::search cache weak_dac] trim_code freq_code
+    test::equal $freq_code 40 FREQ
+    set codes [lsort -integer [lmap key [dict keys $cache] {
+        if {[lindex $key 0] != 27} continue
+        lindex $key 3
+    }]]
+    test::equal $codes {37 38 39 40} "FREQ codes run at 27 C"
+}
+
+test::case "a FREQ at the end of its range runs alone" {
+    set cache [dict create]
+    set model [list model_point [expr {0.7e6 / 147.0}] 16 -0.004]
+    lassign [trim::search cache $model] trim_code freq_code
+    test::equal $freq_code 63 FREQ
+    set codes [lmap key [dict keys $cache] {
+        if {[lindex $key 0] != 27} continue
+        lindex $key 3
+    }]
+    test::equal $codes 63 "FREQ codes run at 27 C"
 }
 
 test::case "a guess near a code's edge runs its neighbour and keeps the better" {
