@@ -83,6 +83,7 @@ proc write_wake_deck {path trim_code freq_code ramp en_source forced} {
     }
     puts $handle ".param trim=$trim_code freq=$freq_code tramp=$ramp settled=0"
     puts $handle "ven en_drive 0 $en_source"
+    puts $handle ".save v(clk) v(en) v(xdut.clkr)"
     if {$forced} {
         foreach {node level} [forced_nodes $root] {
             puts $handle ".ic $node=[expr {$level eq "high" ? 0.3 : 0.0}]"

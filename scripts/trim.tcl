@@ -75,6 +75,7 @@ proc trim::write_deck {path header netlist root} {
     puts $handle ".param trim=16 freq=32 tramp=$ramp settled=1"
     puts $handle "ven en_drive 0 pwl(0 {vdd*settled} $enable {vdd*settled} [expr {$enable + 1e-9}] {vdd})"
     puts $handle ".ic $kick_node=0"
+    puts $handle ".save v(xdut.clkr) i(vdd)"
     puts $handle ".end"
     close $handle
 }
