@@ -5,11 +5,14 @@ dac bench: frequency steps of the core at each binary carry
 * The core takes ISUM from the macro's own ptat and ctat at TRIM 16 and runs
 * from the regulator's rail. Each code starts from the running operating
 * point, with the first ring node pulled low so that the ring starts at
-* once, and its frequency is the mean of four periods after 3 us. The codes
-* run in rising order, and each window ends five periods of the code before,
-* with 5% room, after 3 us. The first code, and any code that then shows
-* fewer than five rises, runs the full 13 us window, which holds them for any
-* frequency above 0.5 MHz.
+* once. A step compares neighbouring codes, whose start transients match
+* period by period, so each code's frequency for the steps is the mean of
+* the four periods from the second ring rise. The span codes 0, 32 and 63 are
+* also read as the mean of four periods after 3 us. The codes run in rising
+* order, and each window ends six periods of the code before, or 3 us and
+* five of them at a span code, with 5% room. The first code, and any code
+* that then shows too few rises, runs the full 13 us window, which holds
+* them for any frequency above 0.5 MHz.
 
 .include spice/core.spice
 
@@ -63,31 +66,49 @@ set num_threads=1
 save v(out)
 
 * ---------------------------------------------------------------- one run per code
-set window = 13u
+set step_window = 13u
+set span_window = 13u
 foreach code 0 1 2 3 4 7 8 15 16 31 32 63
   alterparam freq = $code
-  reset
-  tran 2n $window 0 50n
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(out)=0.6 rise=1 td=3u
-  meas tran tb when v(out)=0.6 rise=5 td=3u
+  let span = ($code = 0) | ($code = 32) | ($code = 63)
+  set span = $&span
+  if $span > 0
+    set window = $span_window
+  else
+    set window = $step_window
+  end
 
-  * too few rises: full window
-  if tb < 0
+  * short window, then full window on too few rises
+  foreach window $window 13u
     destroy all
     reset
-    tran 2n 13u 0 50n
+    tran 2n $window 0 50n
     let ta = -1
     let tb = -1
-    meas tran ta when v(out)=0.6 rise=1 td=3u
-    meas tran tb when v(out)=0.6 rise=5 td=3u
+    let sa = -1
+    let sb = 1
+    meas tran ta when v(out)=0.6 rise=2
+    meas tran tb when v(out)=0.6 rise=6
+    if $span > 0
+      let sb = -1
+      meas tran sa when v(out)=0.6 rise=1 td=3u
+      meas tran sb when v(out)=0.6 rise=5 td=3u
+    end
+    if tb > 0 & sb > 0
+      break
+    end
   end
 
   let f = 4/(tb - ta)
   set f_$code = $&f
+  if $span > 0
+    let g = 4/(sb - sa)
+    set g_$code = $&g
+  end
+  let next = 6*1.05/f
+  set step_window = $&next
   let next = 3u + 5*1.05/f
-  set window = $&next
+  set span_window = $&next
   destroy all
 end
 
@@ -98,9 +119,9 @@ let step_pct_3  = 100*($f_4/$f_3 - 1)
 let step_pct_7  = 100*($f_8/$f_7 - 1)
 let step_pct_15 = 100*($f_16/$f_15 - 1)
 let step_pct_31 = 100*($f_32/$f_31 - 1)
-let span_low_pct  = 100*($f_0/$f_32 - 1)
-let span_high_pct = 100*($f_63/$f_32 - 1)
-let freq_mhz_code32 = $f_32/1e6
+let span_low_pct  = 100*($g_0/$g_32 - 1)
+let span_high_pct = 100*($g_63/$g_32 - 1)
+let freq_mhz_code32 = $g_32/1e6
 echo "step_pct = $&step_pct_0"
 echo "step_pct = $&step_pct_1"
 echo "step_pct = $&step_pct_3"
