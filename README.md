@@ -160,6 +160,35 @@ fa95375) took 33 minutes and 3.09 CPU-hours. The trim bench's eight runs
 (three corners and five mismatch samples, each about 22 points of about
 50 s) take most of it.
 
+Three changes have cut the CPU time of the longest benches since then. The
+trim and wake-up sessions keep only the vectors that they measure, where a
+trim session used to keep every vector of every point. The trim search runs
+its second TRIM code where the slope's change of about 0.5 points a code
+puts it, and its first FREQ code where the DAC's law puts it from the 27 C
+frequency read between the slope points, so that it needs three points fewer
+and finds the same codes. Each dac code's window is sized from the period
+of the code before, and the steps are read from the four periods after the
+second ring rise, where neighbouring codes settle alike. Measured
+with /usr/bin/time under `signoff sim --samples 0` on 2026-12-23:
+
+| Bench run     | Before          | After           | Figures                                     |
+|---------------|-----------------|-----------------|---------------------------------------------|
+| trim, tt      | 1272 s, 22 runs | 784 s, 19 runs  | every point and row the same                |
+| trim, ss_cold | -               | 703 s, 18 runs  | every point the same as in the last run     |
+| trim, ff_hot  | -               | 1045 s, 20 runs | every row the same as in the last run       |
+| dac, tt       | 258 s           | 180 s           | steps within 0.0012 points, spans the same  |
+| dac, ss_cold  | -               | 170 s           | steps within 0.0011 points, spans the same  |
+| dac, ff_hot   | -               | 172 s           | steps within 0.0046 points, spans the same  |
+| wakeup, tt    | 648 s           | 532 s           | every figure the same                       |
+
+The planted fault dac_group_doubled still gives steps of +7.58%, -5.20% and
+-4.61% at tt.
+
+Scaled by the share of each bench in the last whole run, the whole run
+would take about 2.8 CPU-hours, and about 0.1 more for the trim run at
+ff_hot, which that run cut short. This leaves little room under the budget.
+No whole run has been made since.
+
 The main job `make wake` took 11.1 minutes of wall time and 31 minutes of
 CPU time on 8 cores (/usr/bin/time, 2026-12-23, on the circuit of commit
 f5af199, before the DAC base, reset and rail changes).
