@@ -4,6 +4,7 @@
 
 PDK       ?= sky130A
 XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELL_LIB  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -16,7 +17,7 @@ SIGNOFF   := signoff/digwake.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist gate check trim wake sweeps crossings seeds signoff clean
+.PHONY: all build netlist gate layout check trim wake sweeps crossings seeds signoff clean
 
 all: build
 
@@ -28,6 +29,23 @@ netlist: $(LEAVES:%=build/netlist/%.spice)
 build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
 	@mkdir -p build/netlist $(HOME)/.xschem
 	tclsh scripts/netlist.tcl $< build/netlist $(XSCHEMRC)
+
+# ---------------------------------------------------------------- drawn core
+# The core's layout, and the netlists it is compared with: core.spice, dac
+# and ring without their estimated wire loads
+DRAWN := $(addprefix build/netlist/drawn/,core.spice dac.spice ring.spice)
+
+layout: build/layout/core.gds $(DRAWN)
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log
+
+build/netlist/drawn/core.spice: spice/core.spice scripts/unloaded.tcl
+	tclsh scripts/unloaded.tcl $< $@
+
+build/netlist/drawn/%.spice: build/netlist/%.spice scripts/unloaded.tcl
+	tclsh scripts/unloaded.tcl $< $@
 
 # ---------------------------------------------------------------- wake-up gate
 gate: build/gate/wake_gate.spice
