@@ -283,6 +283,13 @@ proc logic_nfets {} {
     }
     lappend row [fet boost nfet_01v8 1 4 ISUM BOOST VSS]
     lappend row [fet dumpd nfet_01v8_lvt 1 4 DUMP DUMP VSS]
+    return $row
+}
+
+# The detector's reference, eight long nfets in series, in a row of its
+# own so that the rows next to the ring stay short.
+proc reference_nfets {} {
+    set row {}
     set previous SENSE
     for {set i 1} {$i <= 8} {incr i} {
         set next [expr {$i < 8 ? "REF$i" : "VSS"}]
@@ -333,12 +340,17 @@ proc mim_row {} {
     return $row
 }
 
-# Rows from the bottom up, each with the gap between its devices. The
-# mirror row's wider gaps hold well taps, which its 37.2 um devices need
-# within the latch-up distance.
-set rows [list [list 1.6 [mirror_row]]]
-foreach row [concat [dac_array] [list [logic_pfets] [logic_nfets] [ring_nfets] [ring_pfets] [mim_row]]] {
-    lappend rows [list $spacing $row]
+# Rows from the bottom up, each with the gap between its devices and the
+# track pitch of the channel under it. The mirror row's wider gaps hold
+# well taps, which its 37.2 um devices need within the latch-up distance.
+# The ring's channels have twice the pitch, which keeps the coupling
+# between neighbouring stage nodes small against their MIMs.
+set rows [list [list 1.6 $pitch [mirror_row]]]
+foreach row [concat [dac_array] [list [logic_pfets] [reference_nfets] [logic_nfets]]] {
+    lappend rows [list $spacing $pitch $row]
+}
+foreach row [list [ring_nfets] [ring_pfets] [mim_row]] {
+    lappend rows [list $spacing [expr {2 * $pitch}] $row]
 }
 
 # ---------------------------------------------------------------- channels
@@ -352,7 +364,7 @@ for {set k 0} {$k <= $count} {incr k} {
 }
 for {set k 0} {$k < $count} {incr k} {
     set tall($k) 0
-    foreach device [lindex $rows $k 1] {
+    foreach device [lindex $rows $k 2] {
         foreach pin [place $device 0 0 0] {
             lassign $pin net px py direction
             if {$direction eq "down"} {
@@ -368,14 +380,15 @@ lappend nets(0,down) VDD SENSE ISUM
 
 set y 0
 for {set k 0} {$k <= $count} {incr k} {
+    set step [expr {$k < $count ? [lindex $rows $k 1] : $pitch}]
     set ty [expr {$y + $margin}]
     foreach part {up down} {
         foreach net [lsort -unique $nets($k,$part)] {
             set track($k,$part,$net) $ty
-            set ty [expr {$ty + $pitch}]
+            set ty [expr {$ty + $step}]
         }
     }
-    set base($k) [expr {$ty - $pitch + $margin}]
+    set base($k) [expr {$ty - $step + $margin}]
     if {$k < $count} {
         set y [expr {$base($k) + $tall($k)}]
     }
@@ -385,11 +398,10 @@ for {set k 0} {$k <= $count} {incr k} {
 # Each drop is kept as {channel part net x}, so that the tracks can be
 # drawn from the drops they serve.
 set drops {}
-set edge 0
 for {set k 0} {$k < $count} {incr k} {
     set x $origin
     set straps($k) {}
-    lassign [lindex $rows $k] gap devices
+    lassign [lindex $rows $k] gap step devices
     foreach device $devices {
         foreach pin [place $device $x $base($k) 1] {
             lassign $pin net px py direction first
@@ -410,7 +422,6 @@ for {set k 0} {$k < $count} {incr k} {
     if {$gap > $spacing} {
         set straps($k) [lrange $straps($k) 0 end-1]
     }
-    set edge [expr {max($edge, $right($k))}]
 }
 
 # The detector is 429 um tall and stands alone at the left, its terminals
@@ -423,10 +434,12 @@ foreach pin [place $detector 1.0 $base(0) 1] {
 }
 
 # ---------------------------------------------------------------- wells and guard rings
+set taken {}
+
 # Each ring sits 1.2 um outside its devices and is tied by a drop from its
 # lower right corner to its net's track under the group's first row.
 proc ring {tap net x1 y1 x2 y2 channel} {
-    global track drops
+    global track drops taken
     set x1 [expr {$x1 - 1.2}]
     set y1 [expr {$y1 - 1.2}]
     set x2 [expr {$x2 + 1.2}]
@@ -438,12 +451,13 @@ proc ring {tap net x1 y1 x2 y2 channel} {
     set x [expr {$x2 - 0.6}]
     drop $x [expr {$y1 - 0.4}] $track($channel,down,$net)
     lappend drops [list $channel down $net $x]
+    lappend taken [list $x $track($channel,down,$net) [expr {$y1 - 0.4}]]
 }
 
 foreach {tap net first last} {
     n VDD   0  11
-    p VSS   12 13
-    n VRAIL 14 14
+    p VSS   12 14
+    n VRAIL 15 15
 } {
     set x2 0
     for {set k $first} {$k <= $last} {incr k} {
@@ -464,12 +478,16 @@ foreach {tap net first last} {
 ring n VDD 1.0 $base(0) 5.58 [expr {$base(0) + 429.8}] 0
 
 # ---------------------------------------------------------------- tracks and trunks
-# A net with tracks in more than one channel, or a port, gets a trunk.
+# A net with tracks in more than one channel, or a port, gets a trunk. The
+# trunk stands 3 um right of the rows it passes, and further right where
+# another trunk or a ring's tie is in the way, so that the ring's tracks
+# stay short and couple little.
 set ports {VDD VSS VRAIL RUN RUNB FREQ5 FREQ4 FREQ3 FREQ2 FREQ1 FREQ0 ISUM OUT OUTB}
 foreach item $drops {
     lassign $item k part net x
     lappend span($k,$part,$net) $x
     lappend levels($net) $track($k,$part,$net)
+    lappend channels($net) $k
 }
 set trunks $ports
 foreach net [lsort [array names levels]] {
@@ -477,9 +495,35 @@ foreach net [lsort [array names levels]] {
         lappend trunks $net
     }
 }
-set corridor [expr {$edge + 4.0}]
+set top [expr {$base($count) + $margin}]
 foreach net $trunks {
-    set trunk($net) [expr {$corridor + [lsearch $trunks $net] * 1.0}]
+    set ks [lsort -integer $channels($net)]
+    set ys [lsort -real $levels($net)]
+    set y1 [lindex $ys 0]
+    set y2 [lindex $ys end]
+    set last [expr {min([lindex $ks end], $count - 1)}]
+    if {[lsearch $ports $net] >= 0} {
+        set y2 $top
+        set last [expr {$count - 1}]
+    }
+    set x 0
+    for {set r [expr {max([lindex $ks 0] - 1, 0)}]} {$r <= $last} {incr r} {
+        set x [expr {max($x, $right($r))}]
+    }
+    set x [expr {$x + 3.0}]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach other $taken {
+            lassign $other ox oy1 oy2
+            if {abs($ox - $x) < 0.9 && $oy1 < $y2 + 1.0 && $oy2 > $y1 - 1.0} {
+                set x [expr {$x + 1.0}]
+                set moved 1
+            }
+        }
+    }
+    set trunk($net) [list $x $y1 $y2]
+    lappend taken $trunk($net)
 }
 
 foreach key [array names span] {
@@ -487,28 +531,24 @@ foreach key [array names span] {
     set ty $track($k,$part,$net)
     set xs $span($key)
     if {[info exists trunk($net)]} {
-        lappend xs $trunk($net)
-        via via2 $trunk($net) $ty
+        set x [lindex $trunk($net) 0]
+        lappend xs $x
+        via via2 $x $ty
     }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
 }
-set top [expr {$base($count) + $margin}]
 foreach net $trunks {
-    set ys [lsort -real $levels($net)]
-    set y2 [lindex $ys end]
-    if {[lsearch $ports $net] >= 0} {
-        set y2 $top
-    }
-    rect m2 [expr {$trunk($net) - 0.2}] [expr {[lindex $ys 0] - 0.2}] \
-        [expr {$trunk($net) + 0.2}] $y2
+    lassign $trunk($net) x y1 y2
+    rect m2 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] $y2
 }
 
 # ---------------------------------------------------------------- ports
 set index 0
 foreach net $ports {
     incr index
-    rect m2 [expr {$trunk($net) - 0.2}] [expr {$top - 1.0}] [expr {$trunk($net) + 0.2}] $top
+    set x [lindex $trunk($net) 0]
+    rect m2 [expr {$x - 0.2}] [expr {$top - 1.0}] [expr {$x + 0.2}] $top
     label $net c m2
     port make $index
 }
