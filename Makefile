@@ -17,7 +17,7 @@ SIGNOFF   := signoff/digwake.toml
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist gate layout check trim wake sweeps crossings seeds signoff clean
+.PHONY: all build netlist gate layout picture check trim wake sweeps crossings seeds signoff clean
 
 all: build
 
@@ -40,6 +40,12 @@ layout: build/layout/core.gds $(DRAWN)
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log
+
+# The committed picture of the layout, for the documents
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds doc/core_layout.py
+	$(PYTHON_EXE) doc/core_layout.py $< $@
 
 build/netlist/drawn/core.spice: spice/core.spice scripts/unloaded.tcl
 	tclsh scripts/unloaded.tcl $< $@

@@ -472,3 +472,75 @@ Fix
    is 9.57 us. A 0.6 uA tail with a 0.24 pF Miller capacitor was tried and
    slowed the ss_cold wake-up to 11.7 us, since the larger capacitor holds
    the gate up harder.
+
+19. Drawn core refused by the kit's rules
+=========================================
+
+Failure
+   The first layout of the core broke four kinds of rule: metal3 pads of
+   the MIM terminals sat 0.35 um from the bottom plates, where other metal3
+   must keep 1.2 um and the MIM top plate 1.34 um, the pfets of the DAC
+   array and of the 37.2 um mirror units lay more than 15 um from any well
+   tap, and short terminal drops left metal2 notches between their via
+   pads (signoff run of core.toml, drc, 2026-12-23).
+
+Cause
+   The MIM pads were placed by the spacing of plain metal3, and the
+   latch-up distance was not checked inside a ring that only surrounds the
+   whole group. The drops were narrower than the via pads they join.
+
+Fix
+   The MIM plates come down on metal4 to pads 1.45 um below the bottom
+   plate, with 1.4 um between neighbouring MIMs. Tap lines run across the
+   VDD well in every channel and between the mirror units, and every drop
+   is as wide as its via pads.
+
+20. Mirror row one diode pair short
+===================================
+
+Failure
+   LVS found 24 diode units and 12 base units in the layout against 26 and
+   10 in the schematic (signoff run of core.toml, lvs, 2026-12-23).
+
+Cause
+   The mirror row's half pattern placed a base unit at every third place,
+   six in each half.
+
+Fix
+   Each half holds five base units at places 3, 6, 9, 12 and 15 from the
+   row's end, and thirteen diode units.
+
+21. Ring slowed by the coupling of its drawn tracks
+===================================================
+
+Failure
+   On the first extracted core the dac bench at tt gave no figures: the
+   first ring edge after 3 us came at 6.3 us, and code 0 never gave five
+   rising edges in the 13 us window (dac bench, tt, extracted core,
+   2026-12-23).
+
+Cause
+   Every trunk stood in one corridor right of the DAC array, so each stage
+   node ran 220 um of metal3 in four channels beside the next stage's node.
+   Neighbouring stage nodes coupled by 90 fF, as much as their 100 fF MIMs,
+   and the inverting neighbours doubled its effect.
+
+Fix
+   Each trunk stands 3 um right of the rows it passes, the detector's
+   reference chain has a row of its own so that the rows around the ring
+   stay short, and the ring's channels have twice the track pitch.
+   Neighbouring stage nodes now couple by 19 fF or less, and each stage
+   node carries 54 to 67 fF of wiring in all.
+
+Failure, again
+   The ring still runs at 0.654 MHz at code 32 at tt, against 1.018 MHz on
+   the schematic. At ss_cold it runs at 0.506 MHz at code 32, and codes 0
+   to 15 give fewer than five rising edges in the 13 us window, so
+   dac_steps has no figure there (signoff run of core.toml, dac bench,
+   2026-12-23). The steps at tt and ff_hot still hold.
+
+Cause
+   The 54 to 67 fF of channel wiring on each stage node stands against the
+   100 fF MIM and the 2 fF that the schematic estimates. Open: the stage
+   devices need short wires of their own beside their MIMs in place of the
+   shared channels.
