@@ -6,13 +6,21 @@
 # on metal2 to a metal3 track of its net in the channel below its row, or
 # above it for a gate under 1 um long, whose pad would crowd its source and
 # drain drops. Tracks of one net meet on a metal2 trunk in the corridor on
-# the right, where the ports are labelled.
+# the right, where the ports are labelled. The ring's stage nodes are the
+# exception: each comes down from its MIM on a metal4 riser that meets its
+# inverter's drains on stacked vias and its short tracks in the ring's
+# channels.
 
 set cell    core
 set pitch   0.8
 set margin  2.0
 set spacing 0.6
 set origin  11.5
+
+# MIM cell width with its gap, and where each plate comes down, from the
+# MIM's left edge
+set mim_pitch 10.26
+array set plate_pin {top 3.70 bottom 8.60}
 
 drc off
 load $cell -silent
@@ -98,11 +106,11 @@ proc kit_cell {name cx cy device args} {
 # A MIM with both plates brought down on metal4 and stepped to metal3 pads
 # 1.45 um under the bottom plate, outside its keep-out for other metal3.
 proc place_mim {device x y draw} {
+    global plate_pin
     lassign $device kind name model w l top bottom
     set plate [expr {$y + 2.6}]
-    set cx [expr {$x + 4.43}]
     set pins {}
-    foreach {net px} [list $top [expr {$cx - 0.73}] $bottom [expr {$cx + 4.17}]] {
+    foreach {net px} [list $top [expr {$x + $plate_pin(top)}] $bottom [expr {$x + $plate_pin(bottom)}]] {
         lappend pins [list $net $px [expr {$plate - 2.2}] down via2]
         if {$draw} {
             rect m4 [expr {$px - 0.2}] [expr {$plate - 1.9}] [expr {$px + 0.2}] [expr {$plate + 0.6}]
@@ -111,31 +119,42 @@ proc place_mim {device x y draw} {
         }
     }
     if {$draw} {
-        kit_cell $name $cx [expr {$plate + 3.7}] $model w $w l $l
+        kit_cell $name [expr {$x + 4.43}] [expr {$plate + 3.7}] $model w $w l $l
     }
     return $pins
 }
 
 proc place_fet {device x y draw} {
     global below pad
-    lassign $device kind name model w l d g s
+    lassign $device kind name model w l d g s gate joins
     set type [polarity $model]
     set cx [expr {$x + $l / 2.0 + 0.29}]
     set column [expr {$l / 2.0 + 0.145}]
-    set gate [expr {$l < 1 ? "up" : "down"}]
+    if {$gate eq ""} {
+        set gate [expr {$l < 1 ? "up" : "down"}]
+    }
     if {$draw} {
         kit_cell $name $cx [expr {$y + $w / 2.0 + $below($type)}] $model \
             w $w l $l nf 1 guard 0 topc 1 botc 0
     }
-    return [list \
-        [list $d [expr {$cx - $column}] [expr {$y + 0.16}] down via1] \
-        [list $s [expr {$cx + $column}] [expr {$y + 0.16}] down via1] \
-        [list $g $cx [expr {$y + $w + $pad($type) + 0.06}] $gate via1]]
+    set pins {}
+    foreach {terminal net px} [list d $d [expr {$cx - $column}] s $s [expr {$cx + $column}]] {
+        if {[lsearch $joins $terminal] >= 0} {
+            lappend pins [list $net $px [expr {$y + $w / 2.0}] riser via1]
+        } else {
+            lappend pins [list $net $px [expr {$y + 0.16}] down via1]
+        }
+    }
+    lappend pins [list $g $cx [expr {$y + $w + $pad($type) + 0.06}] $gate via1]
+    return $pins
 }
 
 # Places one device with its left edge at x and its body's bottom at y, and
 # returns its terminals as {net x y direction first-via}. With draw 0 it
-# only returns them.
+# only returns them. A terminal going up through the channel above to that
+# channel's lower part says "up", one going up to its upper part, where the
+# row above drops, says "line", and one that joins its net's riser from the
+# MIM above on a stack of vias says "riser".
 proc place {device x y draw} {
     return [place_[lindex $device 0] $device $x $y $draw]
 }
@@ -167,8 +186,8 @@ proc strap {tap x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- netlist
-proc fet {name model w l d g s} {
-    return [list fet $name $model $w $l $d $g $s]
+proc fet {name model w l d g s {gate ""} {joins ""}} {
+    return [list fet $name $model $w $l $d $g $s $gate $joins]
 }
 
 proc mim {name top bottom} {
@@ -299,93 +318,255 @@ proc reference_nfets {} {
     return $row
 }
 
-proc ring_nfets {} {
-    set row [list [fet nb nfet_01v8_lvt 1 4 IOSC IOSC VSS] [fet nc nfet_01v8_lvt 1 4 VBP IOSC VSS]]
-    for {set i 1} {$i <= 5} {incr i} {
-        set input OSC[expr {$i == 1 ? 5 : $i - 1}]
-        lappend row [fet ni$i nfet_01v8_lvt 4 0.5 OSC$i $input NSRC$i]
-        lappend row [fet ns$i nfet_01v8_lvt 1 4 NSRC$i IOSC VSS]
+# The ring stands in the MIM columns, each stage's devices under its own
+# MIM, in an order that puts every stage at most two columns from the one
+# it drives. The bias devices sit under the left dummy, the buffer's input
+# pair beside the last stage, and the rest of the buffer right of it.
+set stages {3 2 4 1 5}
+
+proc column {j} {
+    global mim_pitch
+    return [expr {$j * $mim_pitch}]
+}
+
+proc stage_input {i} {
+    return OSC[expr {$i == 1 ? 5 : $i - 1}]
+}
+
+# The x of a stage's gate line, which the nfet and pfet of its inverter
+# share. Their drains stand under the riser from the MIM plate of the
+# stage node, 0.125 um either side of its centre, so the inverter lies
+# right of the riser where the node is the top plate, and left of it for
+# stage 1, whose node is the bottom plate.
+proc gate_line {j i} {
+    global plate_pin
+    if {$i == 1} {
+        return [expr {[column $j] + $plate_pin(bottom) - 0.52}]
     }
-    lappend row [fet nb1i  nfet_01v8_lvt 1 1 OUTB OSC5 BUFN1]
+    return [expr {[column $j] + $plate_pin(top) + 0.52}]
+}
+
+proc left_edge {gate l} {
+    return [expr {$gate - $l / 2.0 - 0.29}]
+}
+
+proc ring_nfets {} {
+    global stages spacing
+    set row [list {at 0.3} [fet nb nfet_01v8_lvt 1 4 IOSC IOSC VSS] [fet nc nfet_01v8_lvt 1 4 VBP IOSC VSS]]
+    set j 1
+    foreach i $stages {
+        set x [left_edge [gate_line $j $i] 0.5]
+        set input [stage_input $i]
+        if {$i == 5} {
+            lappend row [list at [expr {[column $j] + 0.75}]]
+            lappend row [fet nb1i nfet_01v8_lvt 1 1 OUTB OSC5 BUFN1 up]
+        }
+        if {$i == 1} {
+            lappend row [list at [expr {$x - $spacing - 4.58}]]
+            lappend row [fet ns$i nfet_01v8_lvt 1 4 VSS IOSC NSRC$i]
+            lappend row [fet ni$i nfet_01v8_lvt 4 0.5 NSRC$i $input OSC$i line s]
+        } else {
+            lappend row [list at $x]
+            lappend row [fet ni$i nfet_01v8_lvt 4 0.5 OSC$i $input NSRC$i line d]
+            lappend row [fet ns$i nfet_01v8_lvt 1 4 NSRC$i IOSC VSS]
+        }
+        incr j
+    }
+    lappend row [list at [expr {[column 6] + 1.2}]]
     lappend row [fet nb1sa nfet_01v8_lvt 1 4 BUFN1 IOSC VSS]
-    lappend row [fet nb1sb nfet_01v8_lvt 1 4 BUFN1 IOSC VSS]
+    lappend row [fet nb1sb nfet_01v8_lvt 1 4 VSS IOSC BUFN1]
     lappend row [fet nb2i  nfet_01v8_lvt 1 0.25 OUT OUTB BUFN2]
     lappend row [fet nb2s  nfet_01v8_lvt 1 4 BUFN2 IOSC VSS]
     return $row
 }
 
 proc ring_pfets {} {
-    set row [list [fet pb pfet_01v8_lvt 1 4 VBP VBP VRAIL]]
-    for {set i 1} {$i <= 5} {incr i} {
-        set input OSC[expr {$i == 1 ? 5 : $i - 1}]
-        lappend row [fet ps$i pfet_01v8_lvt 1 4 PSRC$i VBP VRAIL]
-        lappend row [fet pi$i pfet_01v8_lvt 1 1 OSC$i $input PSRC$i]
+    global stages spacing
+    set row [list {at 0.3} [fet pb pfet_01v8_lvt 1 4 VBP VBP VRAIL]]
+    set j 1
+    foreach i $stages {
+        set x [left_edge [gate_line $j $i] 1]
+        set input [stage_input $i]
+        if {$i == 5} {
+            lappend row [list at [expr {[column $j] + 0.75}]]
+            lappend row [fet pb1i pfet_01v8_lvt 1 0.35 OUTB OSC5 BUFP1]
+        }
+        if {$i == 1} {
+            lappend row [list at [expr {$x - $spacing - 4.58}]]
+            lappend row [fet ps$i pfet_01v8_lvt 1 4 VRAIL VBP PSRC$i]
+            lappend row [fet pi$i pfet_01v8_lvt 1 1 PSRC$i $input OSC$i "" s]
+            lappend row [fet ph pfet_01v8_lvt 1 0.35 OSC$i RUN VRAIL]
+        } else {
+            lappend row [list at $x]
+            lappend row [fet pi$i pfet_01v8_lvt 1 1 OSC$i $input PSRC$i "" d]
+            lappend row [fet ps$i pfet_01v8_lvt 1 4 PSRC$i VBP VRAIL]
+        }
+        incr j
     }
+    lappend row [list at [expr {[column 6] + 1.2}]]
     lappend row [fet pb1s pfet_01v8_lvt 1 4 BUFP1 VBP VRAIL]
-    lappend row [fet pb1i pfet_01v8_lvt 1 0.35 OUTB OSC5 BUFP1]
-    lappend row [fet pb2s pfet_01v8_lvt 1 4 BUFP2 VBP VRAIL]
-    lappend row [fet pb2i pfet_01v8_lvt 1 0.35 OUT OUTB BUFP2]
-    lappend row [fet ph pfet_01v8_lvt 1 0.35 OSC1 RUN VRAIL]
+    lappend row [fet pb2s pfet_01v8_lvt 1 4 VRAIL VBP BUFP2]
+    lappend row [fet pb2i pfet_01v8_lvt 1 0.35 BUFP2 OUTB OUT]
     return $row
 }
 
 # Equal MIMs side by side, with a dummy at each end so that every stage
 # sees the same neighbours.
 proc mim_row {} {
-    set row [list [mim mim_left VSS VSS] [mim c1 VRAIL OSC1]]
-    for {set i 2} {$i <= 5} {incr i} {
-        lappend row [mim c$i OSC$i VSS]
+    global stages
+    set row [list [mim mim_left VSS VSS]]
+    foreach i $stages {
+        if {$i == 1} {
+            lappend row [mim c$i VRAIL OSC$i]
+        } else {
+            lappend row [mim c$i OSC$i VSS]
+        }
     }
     lappend row [mim mim_right VSS VSS]
     return $row
 }
 
-# Rows from the bottom up, each with the gap between its devices and the
-# track pitch of the channel under it. The mirror row's wider gaps hold
-# well taps, which its 37.2 um devices need within the latch-up distance.
-# The ring's channels have twice the pitch, which keeps the coupling
-# between neighbouring stage nodes small against their MIMs.
-set rows [list [list 1.6 $pitch [mirror_row]]]
+# Rows from the bottom up, each with the gap between its devices, the
+# track pitch of the channel under it, and whether that channel packs its
+# tracks. The mirror row's wider gaps hold well taps, which its 37.2 um
+# devices need within the latch-up distance. The ring's channels have
+# twice the pitch, which keeps the coupling between its nets small.
+set rows [list [list 1.6 $pitch [mirror_row] 0]]
 foreach row [concat [dac_array] [list [logic_pfets] [reference_nfets] [logic_nfets]]] {
-    lappend rows [list $spacing $pitch $row]
+    lappend rows [list $spacing $pitch $row 0]
 }
 foreach row [list [ring_nfets] [ring_pfets] [mim_row]] {
-    lappend rows [list $spacing [expr {2 * $pitch}] $row]
+    lappend rows [list $spacing [expr {2 * $pitch}] $row 1]
 }
 
-# ---------------------------------------------------------------- channels
-# Channel k lies under row k. Its upper tracks take the drops from row k,
-# its lower tracks the rising gates of row k-1, and a net with both gets a
-# track in each part.
+# Stage nodes have a riser in place of a trunk.
+set local {OSC1 OSC2 OSC3 OSC4 OSC5}
+set ports {VDD VSS VRAIL RUN RUNB FREQ5 FREQ4 FREQ3 FREQ2 FREQ1 FREQ0 ISUM OUT OUTB}
+
+# ---------------------------------------------------------------- placement
+# Each row's devices with their left edges, and each track's terminals
+# with their x. An "at" entry moves the next device to a given distance
+# from the origin.
 set count [llength $rows]
 for {set k 0} {$k <= $count} {incr k} {
     set nets($k,up) {}
     set nets($k,down) {}
 }
 for {set k 0} {$k < $count} {incr k} {
+    set x $origin
     set tall($k) 0
+    set placed($k) {}
+    lassign [lindex $rows $k] gap
     foreach device [lindex $rows $k 2] {
-        foreach pin [place $device 0 0 0] {
+        if {[lindex $device 0] eq "at"} {
+            set x [expr {$origin + [lindex $device 1]}]
+            continue
+        }
+        lappend placed($k) [list $device $x]
+        foreach pin [place $device $x 0 0] {
             lassign $pin net px py direction
-            if {$direction eq "down"} {
-                lappend nets($k,down) $net
-            } else {
-                lappend nets([expr {$k + 1}],up) $net
+            if {[lindex $device 0] eq "mim" && [lsearch $local $net] >= 0} {
+                set riser($net) $px
+                continue
             }
+            switch $direction {
+                down  {set key $k,down}
+                line  {set key [expr {$k + 1}],down}
+                up    {set key [expr {$k + 1}],up}
+                riser {continue}
+            }
+            lappend nets($key) $net
+            lappend reach($key,$net) $px
         }
         set tall($k) [expr {max($tall($k), [height $device])}]
+        set x [expr {$x + [width $device] + $gap}]
     }
 }
 lappend nets(0,down) VDD SENSE ISUM
+
+foreach key [array names nets] {
+    foreach net [lsort -unique $nets($key)] {
+        lappend keys($net) $key
+    }
+}
+
+# ---------------------------------------------------------------- channels
+# Channel k lies under row k. Its upper tracks take the drops from row k,
+# its lower tracks the rising gates of row k-1, and a net with both gets a
+# track in each part.
+
+# A packed part shares a line between tracks that do not overlap, and
+# gives stage nodes the lines nearest the row they serve. A track bound
+# for a trunk runs to the right end. Returns the number of lines and each
+# net's line, counted from that row.
+proc pack {k part} {
+    global nets reach riser local ports keys
+    set first {}
+    set rest {}
+    foreach net [lsort -unique $nets($k,$part)] {
+        if {[lsearch $local $net] >= 0} {
+            lappend first $net
+        } else {
+            lappend rest $net
+        }
+    }
+    set lines {}
+    set result {}
+    foreach net [concat $first $rest] {
+        set xs $reach($k,$part,$net)
+        if {[info exists riser($net)]} {
+            lappend xs $riser($net)
+        }
+        set low  [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+        if {[lsearch $ports $net] >= 0 || ([lsearch $local $net] < 0 && [llength $keys($net)] > 1)} {
+            set high 1e9
+        }
+        set n 0
+        foreach line $lines {
+            set free 1
+            foreach span $line {
+                lassign $span a b
+                if {$low < $b && $high > $a} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr n
+        }
+        if {$n == [llength $lines]} {
+            lappend lines {}
+        }
+        lset lines $n [concat [lindex $lines $n] [list [list $low $high]]]
+        lappend result $net $n
+    }
+    return [list [llength $lines] $result]
+}
 
 set y 0
 for {set k 0} {$k <= $count} {incr k} {
     set step [expr {$k < $count ? [lindex $rows $k 1] : $pitch}]
     set ty [expr {$y + $margin}]
-    foreach part {up down} {
-        foreach net [lsort -unique $nets($k,$part)] {
-            set track($k,$part,$net) $ty
-            set ty [expr {$ty + $step}]
+    if {$k < $count && [lindex $rows $k 3]} {
+        lassign [pack $k up] lines order
+        foreach {net line} $order {
+            set track($k,up,$net) [expr {$ty + $line * $step}]
+        }
+        set ty [expr {$ty + $lines * $step}]
+        lassign [pack $k down] lines order
+        foreach {net line} $order {
+            set track($k,down,$net) [expr {$ty + ($lines - 1 - $line) * $step}]
+        }
+        set ty [expr {$ty + $lines * $step}]
+    } else {
+        foreach part {up down} {
+            foreach net [lsort -unique $nets($k,$part)] {
+                set track($k,$part,$net) $ty
+                set ty [expr {$ty + $step}]
+            }
         }
     }
     set base($k) [expr {$ty - $step + $margin}]
@@ -399,26 +580,39 @@ for {set k 0} {$k <= $count} {incr k} {
 # drawn from the drops they serve.
 set drops {}
 for {set k 0} {$k < $count} {incr k} {
-    set x $origin
     set straps($k) {}
-    lassign [lindex $rows $k] gap step devices
-    foreach device $devices {
+    lassign [lindex $rows $k] gap
+    foreach item $placed($k) {
+        lassign $item device x
         foreach pin [place $device $x $base($k) 1] {
             lassign $pin net px py direction first
-            if {$direction eq "down"} {
-                set key [list $k down $net]
-            } else {
-                set key [list [expr {$k + 1}] up $net]
+            if {[info exists riser($net)] && [lindex $device 0] eq "mim"} {
+                set stub($net) [expr {$py + 0.5}]
+                continue
+            }
+            switch $direction {
+                down  {set key [list $k down $net]}
+                line  {set key [list [expr {$k + 1}] down $net]}
+                up    {set key [list [expr {$k + 1}] up $net]}
+                riser {
+                    foreach kind {via1 via2 via3} {
+                        via $kind $px $py
+                    }
+                    rect m3 [expr {$px - 0.2}] [expr {$py - 0.35}] [expr {$px + 0.2}] [expr {$py + 0.35}]
+                    rect m4 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
+                    lappend stacks($net) $py
+                    continue
+                }
             }
             drop $px $py $track([join $key ,]) $first
             lappend drops [concat $key $px]
         }
-        set x [expr {$x + [width $device] + $gap}]
         if {$gap > $spacing} {
-            lappend straps($k) [expr {$x - $gap / 2.0}]
+            lappend straps($k) [expr {$x + [width $device] + $gap / 2.0}]
         }
     }
-    set right($k) [expr {$x - $gap}]
+    lassign [lindex $placed($k) end] device x
+    set right($k) [expr {$x + [width $device]}]
     if {$gap > $spacing} {
         set straps($k) [lrange $straps($k) 0 end-1]
     }
@@ -482,7 +676,6 @@ ring n VDD 1.0 $base(0) 5.58 [expr {$base(0) + 429.8}] 0
 # trunk stands 3 um right of the rows it passes, and further right where
 # another trunk or a ring's tie is in the way, so that the ring's tracks
 # stay short and couple little.
-set ports {VDD VSS VRAIL RUN RUNB FREQ5 FREQ4 FREQ3 FREQ2 FREQ1 FREQ0 ISUM OUT OUTB}
 foreach item $drops {
     lassign $item k part net x
     lappend span($k,$part,$net) $x
@@ -491,7 +684,7 @@ foreach item $drops {
 }
 set trunks $ports
 foreach net [lsort [array names levels]] {
-    if {[lsearch $trunks $net] < 0 && [llength [lsort -unique $levels($net)]] > 1} {
+    if {[lsearch $trunks $net] < 0 && [lsearch $local $net] < 0 && [llength [lsort -unique $levels($net)]] > 1} {
         lappend trunks $net
     }
 }
@@ -535,12 +728,26 @@ foreach key [array names span] {
         lappend xs $x
         via via2 $x $ty
     }
+    if {[info exists riser($net)]} {
+        lappend xs $riser($net)
+    }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
 }
 foreach net $trunks {
     lassign $trunk($net) x y1 y2
     rect m2 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] $y2
+}
+
+# ---------------------------------------------------------------- risers
+foreach net $local {
+    set x $riser($net)
+    set ys $stacks($net)
+    foreach key [array names track *,$net] {
+        lappend ys $track($key)
+        via via3 $x $track($key)
+    }
+    rect m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] $stub($net)
 }
 
 # ---------------------------------------------------------------- ports
