@@ -14,6 +14,8 @@
 set cell    core
 set pitch   0.8
 set margin  2.0
+set near    1.0
+set ring_pitch 0.8
 set spacing 0.6
 set origin  11.5
 
@@ -140,7 +142,7 @@ proc place_fet {device x y draw} {
     set pins {}
     foreach {terminal net px} [list d $d [expr {$cx - $column}] s $s [expr {$cx + $column}]] {
         if {[lsearch $joins $terminal] >= 0} {
-            lappend pins [list $net $px [expr {$y + $w / 2.0}] riser via1]
+            lappend pins [list $net $px [expr {$y + max($w / 2.0, $w - 0.35)}] riser via1]
         } else {
             lappend pins [list $net $px [expr {$y + 0.16}] down via1]
         }
@@ -436,7 +438,7 @@ foreach row [concat [dac_array] [list [logic_pfets] [reference_nfets] [logic_nfe
     lappend rows [list $spacing $pitch $row 0]
 }
 foreach row [list [ring_nfets] [ring_pfets] [mim_row]] {
-    lappend rows [list $spacing [expr {2 * $pitch}] $row 1]
+    lappend rows [list $spacing $ring_pitch $row 1]
 }
 
 # Stage nodes have a riser in place of a trunk.
@@ -549,8 +551,10 @@ proc pack {k part} {
 set y 0
 for {set k 0} {$k <= $count} {incr k} {
     set step [expr {$k < $count ? [lindex $rows $k 1] : $pitch}]
-    set ty [expr {$y + $margin}]
-    if {$k < $count && [lindex $rows $k 3]} {
+    set packed [expr {$k < $count && [lindex $rows $k 3]}]
+    set edge [expr {$packed ? $near : $margin}]
+    set ty [expr {$y + $edge}]
+    if {$packed} {
         lassign [pack $k up] lines order
         foreach {net line} $order {
             set track($k,up,$net) [expr {$ty + $line * $step}]
@@ -569,7 +573,7 @@ for {set k 0} {$k <= $count} {incr k} {
             }
         }
     }
-    set base($k) [expr {$ty - $step + $margin}]
+    set base($k) [expr {$ty - $step + $edge}]
     if {$k < $count} {
         set y [expr {$base($k) + $tall($k)}]
     }
