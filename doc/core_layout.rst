@@ -11,11 +11,37 @@ units mirror about the centre of their row, and the five stage MIMs sit in
 one row with a dummy at each end. make picture draws doc/core_layout.png
 from the built GDS.
 
+Each ring stage stands under its own MIM, and the nfet and pfet of its
+inverter share one vertical gate line. The stage node comes down from the
+MIM plate on a metal4 riser, which meets both drains on stacked vias, and a
+single metal3 track takes it to the next stage's gate line. The stages
+stand in the order 3, 2, 4, 1, 5 from the left, so that no stage drives one
+more than two columns away. The bias devices sit under the left dummy and
+the output buffer at the right, and the ring's channels put tracks that do
+not overlap on one line.
+
 .. image:: core_layout.png
 
 The signoff run of core.toml on 2026-12-23 measured 110,084 um2, found no
 DRC error and matched the layout to the schematic without its wire loads.
-On the extracted core, the dac bench gave steps of 0.557 to 0.933% at tt and
-0.597 to 0.979% at ff_hot. At ss_cold it gave no figure, because the drawn
-ring runs too slowly for the bench's window (see entry 21 of Digwake design
-failures). The planted open DAC unit failed LVS.
+The planted open DAC unit failed LVS. On the extracted core the dac bench
+gave these figures.
+
+=========  ===============  ==================  ==================
+Corner     Steps            Code 32, extracted  Code 32, schematic
+=========  ===============  ==================  ==================
+tt         0.559 to 0.934%  0.913 MHz           1.018 MHz
+ss_cold    0.550 to 0.920%  0.689 MHz           0.762 MHz
+ff_hot     0.594 to 0.984%  1.127 MHz           1.267 MHz
+=========  ===============  ==================  ==================
+
+The schematic column comes from the dac bench of signoff/digwake.toml on
+the same day, with the schematic's wire-load estimates in place.
+
+Each stage node carries 13.2 to 18.4 fF in the extracted netlist. The MIM
+cell holds 5.6 fF of it between its plates and to the substrate (7.3 fF on
+the bottom plate of stage 1), and the kit's device cells about 2.1 fF,
+which leaves 5.5 to 9.0 fF of drawn wiring. The ring schematic estimates
+2 fF a node. The longest track, 26 um from stage 1 to the gate line of
+stage 2, makes stage 1 the heaviest node. Neighbouring stage nodes couple
+by 1.7 fF or less.

@@ -541,6 +541,33 @@ Failure, again
 
 Cause
    The 54 to 67 fF of channel wiring on each stage node stands against the
-   100 fF MIM and the 2 fF that the schematic estimates. Open: the stage
-   devices need short wires of their own beside their MIMs in place of the
-   shared channels.
+   100 fF MIM and the 2 fF that the schematic estimates.
+
+Fix
+   Each stage stands under its own MIM. Its node comes down from the MIM
+   plate on a metal4 riser that meets both drains on stacked vias, and one
+   short metal3 track takes it to the next stage's gate line, which its
+   nfet and pfet share. The stages stand in the order 3, 2, 4, 1, 5, so that
+   no stage drives one more than two columns away. Each stage node now
+   carries 13.2 to 18.4 fF in all, of which 5.6 fF belongs to the MIM cell
+   itself (7.3 fF on the bottom plate of stage 1). The ring runs at
+   0.913 MHz at code 32 at tt and 0.689 MHz at ss_cold, and dac_steps holds
+   at all three corners (signoff run of core.toml, 2026-12-23).
+
+22. Stacked vias of the ring's risers refused
+=============================================
+
+Failure
+   The first risers with stacked vias on the inverter drains broke the
+   metal4 enclosure of via3, the metal3 enclosure of via2 and the metal3
+   minimum area, ten to fifty times each (signoff run of core.toml, drc,
+   2026-12-23).
+
+Cause
+   The two drains of a stage stand 0.125 um either side of the riser's
+   centre, so each via3 pad stuck out of the riser by its bare enclosure,
+   and the metal3 between via2 and via3 was only as large as their pads.
+
+Fix
+   Each stack carries a metal3 pad of 0.4 by 0.7 um and a metal4 pad of
+   0.4 by 0.4 um centred on its via.
