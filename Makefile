@@ -21,7 +21,7 @@ export TMPDIR := /tmp
 
 all: build
 
-build: netlist gate
+build: netlist gate layout
 
 # ---------------------------------------------------------------- leaf netlists
 netlist: $(LEAVES:%=build/netlist/%.spice)
