@@ -4,11 +4,12 @@
 
 PDK       ?= sky130A
 XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELL_LIB  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # kit files, checked before anything is built
-KIT_FILES := $(XSCHEMRC) $(CELL_LIB) $(CELL_SPICE)
+KIT_FILES := $(XSCHEMRC) $(MAGICRC) $(CELL_LIB) $(CELL_SPICE)
 $(foreach file,$(KIT_FILES),$(if $(wildcard $(file)),,$(error kit file $(file) is missing: PDK_ROOT must point at the process kits)))
 LEAVES    := ptat ctat dac regulator ring shifter
 CONFIGS   := $(wildcard signoff/*.toml)
@@ -17,11 +18,11 @@ JOBS      ?= $(shell nproc)
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist gate check trim wake sweeps crossings seeds signoff clean
+.PHONY: all build netlist gate layout picture check trim wake sweeps crossings seeds signoff clean
 
 all: build
 
-build: netlist gate
+build: netlist gate layout
 
 # ---------------------------------------------------------------- leaf netlists
 netlist: $(LEAVES:%=build/netlist/%.spice)
@@ -29,6 +30,29 @@ netlist: $(LEAVES:%=build/netlist/%.spice)
 build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
 	@mkdir -p build/netlist $(HOME)/.xschem
 	tclsh scripts/netlist.tcl $< build/netlist $(XSCHEMRC)
+
+# ---------------------------------------------------------------- drawn core
+# The core's layout, and the netlists it is compared with: core.spice, dac
+# and ring without their estimated wire loads
+DRAWN := $(addprefix build/netlist/drawn/,core.spice dac.spice ring.spice)
+
+layout: build/layout/core.gds $(DRAWN)
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log
+
+# The committed picture of the layout, for the documents
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds doc/core_layout.py
+	$(PYTHON_EXE) doc/core_layout.py $< $@
+
+build/netlist/drawn/core.spice: spice/core.spice scripts/unloaded.tcl
+	tclsh scripts/unloaded.tcl $< $@
+
+build/netlist/drawn/%.spice: build/netlist/%.spice scripts/unloaded.tcl
+	tclsh scripts/unloaded.tcl $< $@
 
 # ---------------------------------------------------------------- wake-up gate
 gate: build/gate/wake_gate.spice
