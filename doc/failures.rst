@@ -636,3 +636,28 @@ Cause
 Fix
    Each stack carries a metal3 pad of 0.4 by 0.7 um and a metal4 pad of
    0.4 by 0.4 um centred on its via.
+
+25. Drain hold and short detector slowed the wake-up
+=====================================================
+
+Failure
+   A DAC with each group's drain held near VDD while the boost slews the
+   gate line, and an L=1 detector so that the boost lets go at the settled
+   line, woke the slowest pair in 10.75 us at ss_cold against 9.85 us
+   without them, 7.55 against 6.33 us at tt and 5.99 against 4.76 us at
+   ff_hot. The fastest pair's first released period came 3.86 to 4.41%
+   long at tt and 4.42 to 4.84% at ff_hot (wakeup bench at the three
+   corners without samples, schematic, signoff sim, 2026-12-23, on the
+   circuit of commit 1b0e16f with the two DAC changes).
+
+Cause
+   IOSC alone settled sooner, but at ss_cold the rail and ICTAT still
+   arrive late, so IOSC reached 2% no sooner in the macro (startup bench,
+   7.60 to 7.89 us against 7.62 to 7.79 us). The present boost lets go
+   below the settled line, and the overshoot runs the ring fast in its
+   first periods, so the gate's count of four edges ends early. With the
+   change the first periods ran long and the count ended later.
+
+Fix
+   Not taken. The DAC keeps the L=4 detector without drain holds. A faster
+   IOSC at ss_cold needs the rail and ICTAT settled before the boost ends.
