@@ -167,7 +167,7 @@ proc trim::retry {session_name message mode period} {
         set mode ramp
     } elseif {[string match "only * periods after *" $message]} {
         set period [expr {2.0 * $period}]
-    } elseif {[string match "unsettled:*" $message]} {
+    } elseif {[string match "unsettled:*" $message] && $mode eq "settled"} {
         set mode ramp
     } else {
         error $message
@@ -176,15 +176,19 @@ proc trim::retry {session_name message mode period} {
 }
 
 # The window is sized from the last period seen, with room for a point 15%
-# slower. A point that fails runs once more as trim::retry says, and a
-# second failure stands.
+# slower. A point that fails runs again as trim::retry says, at most twice,
+# because a settled point that first held too few periods can then show that
+# it had not settled, and only a run from a supply ramp measures it.
 proc trim::run {session_name folder temp vdd trim_code freq_code {mode settled}} {
     variable period_guess
     upvar 1 $session_name session
     set period $period_guess
-    if {[catch {trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period} result]} {
+    set retries 0
+    while {[catch {trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period} result]} {
+        if {[incr retries] > 2} {
+            error $result
+        }
         lassign [trim::retry session $result $mode $period] mode period
-        set result [trim::run_once session $folder $temp $vdd $trim_code $freq_code $mode $period]
     }
     set period_guess [expr {$trim::period_room / [dict get $result hz]}]
     dict set result mode $mode

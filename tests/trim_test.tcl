@@ -159,5 +159,6 @@ test::case "a failed point changes its mode or window once" {
     test::equal [trim::retry session "only 2 periods after 5e-06 s, 3 needed" settled 1e-6] {settled 2e-6} "short window"
     test::equal [trim::retry session "only 0 periods after 5e-06 s, 3 needed" ramp 1e-6] {ramp 2e-6} "no clock after a ramp"
     test::equal [trim::retry session "unsettled: the period moved 0.8% within the window" settled 1e-6] {ramp 1e-6} unsettled
+    test::fails "unsettled*" {trim::retry session "unsettled: the period moved 0.8% within the window" ramp 1e-6}
     test::fails "ngspice failed*" {trim::retry session "ngspice failed on 'tran': singular matrix" settled 1e-6}
 }
