@@ -32,61 +32,79 @@ held.
 
 ## 2 Results
 
-The table gives every row as the last sign-off run judged it:
-`signoff run signoff/digwake.toml` inside `.ci/run` on a clean clone at
-commit 1a4d921 on 2026-12-23. All figures come from the schematic netlists
-in ngspice; no layout has been extracted yet, and the real-number model is
-not built. Each cell gives the least and greatest figure at that corner.
-That run ended SIGNOFF FAIL, because the trim bench at ff_hot and the
-supply_dip bench at ss_cold gave no figures; those rows and the missed ones
-stand in signoff/pending.
+The tables give every row as a whole sign-off run judged it: `.ci/run` on a
+clean clone at commit 74965c1 on 2026-12-23 (run C). Both configurations
+ran. signoff/digwake.toml judges the macro with the schematic netlists of
+every block, and signoff/core.toml judges the drawn core alone on its
+extracted netlist. The real-number model is not built. Each cell gives the
+least and greatest figure at that corner. Run C ended SIGNOFF PASS for the
+core and SIGNOFF FAIL for the macro, because the trim bench of mismatch
+sample 2 stopped on a settled point that first held too few periods and
+then showed that it had not settled. Such a point now runs once more from a
+supply ramp.
 
 | Row                    | Limit             | tt               | ss_cold          | ff_hot           | mismatch at tt   |
 |------------------------|-------------------|------------------|------------------|------------------|------------------|
 | freq_trimmed           | 0.99 to 1.01 MHz  | 0.9979           | -                | -                | -                |
-| freq_trimmed_corners   | 0.99 to 1.01 MHz  | 0.9979           | 0.8459 (missed)  | 1.1835 (missed)* | -                |
-| drift                  | -3 to +3 %        | -0.12 to 0.05    | -0.34 to 0.30    | -0.43 to 0.11*   | -0.24 to 0.11    |
-| supply                 | -3 to +3 %        | -0.96 to 0.89    | -1.30 to 1.23    | -0.54 to 0.48*   | -1.09 to 1.02    |
-| dac_steps              | 0 to 1 %          | 0.56 to 0.93     | 0.55 to 0.91     | 0.60 to 0.98     | 0.48 to 0.94     |
+| freq_trimmed_corners   | 0.99 to 1.01 MHz  | 0.9979           | 0.8459 (missed)  | 1.1835 (missed)  | -                |
+| drift                  | -3 to +3 %        | -0.12 to 0.05    | -0.35 to 0.30    | -0.43 to 0.11    | no figure        |
+| supply                 | -3 to +3 %        | -0.95 to 0.89    | -1.30 to 1.23    | -0.54 to 0.48    | no figure        |
+| dac_steps              | 0 to 1 %          | 0.56 to 0.93     | 0.55 to 0.92     | 0.59 to 0.98     | 0.48 to 0.94     |
 | dac_span_low           | at most -20 %     | -22.28           | -21.98           | -23.36           | -                |
 | dac_span_high          | at least 20 %     | 20.69            | 20.25            | 21.96            | -                |
 | wakeup                 | at most 10 us     | 4.02 to 6.33     | 6.36 to 9.85     | 2.87 to 4.76     | -                |
-| duty                   | 40 to 60 %        | 47.6 to 49.0     | 47.5 to 48.3     | 48.2 to 50.6     | 47.3 to 50.0     |
+| duty                   | 40 to 60 %        | 47.6 to 49.0     | 47.5 to 48.3     | 48.2 to 50.6     | 47.4 to 50.0     |
 | runts                  | 0                 | 0                | 0                | 0                | -                |
-| active_current         | at most 12 uA     | 8.69             | -                | -                | -                |
-| powerdown              | at most 250 nA    | -                | -                | 22.2 to 43.8     | -                |
+| active_current         | at most 12 uA     | 8.68             | -                | -                | -                |
+| powerdown              | at most 250 nA    | -                | -                | 22.1 to 43.7     | -                |
 | regulator_phase_margin | at least 45 deg   | 56.7 to 72.1     | 53.6 to 67.6     | 73.1 to 83.2     | -                |
 | ptat_startup           | at most 5 us      | 1.49 to 1.51     | 2.06 to 2.10     | 1.15             | -                |
 | model_agreement, gate_bench, gate_reset, flow rows | | not built | | | |
 
-Rows of the project's own, from the same run:
+The drawn core, extracted, from the same run:
+
+| Row       | Limit    | tt           | ss_cold      | ff_hot       |
+|-----------|----------|--------------|--------------|--------------|
+| dac_steps | 0 to 1 % | 0.56 to 0.93 | 0.55 to 0.92 | 0.59 to 0.98 |
+
+DRC found no violation, LVS matched 186 devices and 14 ports, and the cell
+covers 110,084 um2 (doc/core_layout.rst). The macro's benches do not yet
+simulate the extracted core, which stands in signoff/pending.
+
+Rows of the project's own, from the same run (schematic):
 
 | Row               | Limit            | tt              | ss_cold         | ff_hot          |
 |-------------------|------------------|-----------------|-----------------|-----------------|
-| trim_start        | -0.02 to 0.02 %  | -0.0146         | -0.0161         | -0.0036*        |
+| trim_start        | -0.02 to 0.02 %  | -0.0135         | -0.0141         | -0.0031         |
 | ring_slope        | -5 to +5 %       | 1.42            | -               | -               |
 | ring_leakage      | at most 2 %      | 0.09            | 0.01            | 0.59            |
 | ring_mim_share    | at least 85 %    | 74.8 (missed)   | 78.5 (missed)   | 70.8 (missed)   |
 | ring_hold         | at most 50 mV    | 0               | 0               | 0               |
 | ring_restart      | at most 2 us     | 1.03            | 1.22            | 0.91            |
 | late_edges        | 0                | 0               | 0               | 0               |
-| first_period      | -3 to +3 %       | -0.11 to 1.98   | 0.39 to 2.88    | -1.74 to -1.27  |
-| dip_reset_release | 1.25 to 1.55 V   | 1.418           | no figure       | 2e-6 (missed)   |
-| dip_reset_rearm   | at least 1       | 1               | no figure       | 1               |
-| dip_runts         | 0                | 1 (missed)      | no figure       | 0               |
-| dip_recovery      | at most 10 us    | 5.24            | no figure       | 3.68            |
+| first_period      | -3 to +3 %       | -0.10 to 1.98   | 0.40 to 2.88    | -1.74 to -1.27  |
+| dip_reset_release | 1.25 to 1.55 V   | 1.418           | 1.432           | 1.393           |
+| dip_reset_rearm   | at least 1       | 1               | 1               | 1               |
+| dip_runts         | 0                | 0               | 0               | 0               |
+| dip_recovery      | at most 10 us    | 5.60            | 9.88            | 3.68            |
 
-The figures marked * come from `signoff sim signoff/digwake.toml trim
---corner ff_hot` at commit d4260bf, after the sign-off run's trim bench had
-stopped at ff_hot on a settled point with no clock; such a point now runs
-again from a supply ramp. No whole sign-off run has been made since. The
-trim bench found TRIM 15 and FREQ 27 at tt, TRIM 28 and FREQ 63 at ss_cold
-and TRIM 4 and FREQ 0 at ff_hot. The planted fault dac_group_doubled was caught by dac_steps.
+The trim bench found TRIM 15 and FREQ 27 at tt, TRIM 28 and FREQ 63 at
+ss_cold and TRIM 4 and FREQ 0 at ff_hot. The planted faults were caught:
+dac_group_doubled by dac_steps of the macro, and dac_unit_open (a DAC unit
+whose drain is left open in the layout script) by LVS of the core.
+
+Outside the sign-off, `make seeds` trimmed the macro at tt for 20 mismatch
+seeds that the sign-off does not use, on the circuit of commit 1a79e4d
+(doc/fresh_seeds.rst). Nineteen trimmed to 0.997 to 1.004 MHz with TRIM 10
+to 17 and FREQ 17 to 42, drift within 0.26% and supply sensitivity within
+1.11%. Seed 17 failed on a settled point whose period was still moving,
+the same failure as sample 2 of run C, before the retry from a supply ramp
+was added.
 
 ## 3 Set-up
 
-The project needs ngspice, xschem, Yosys with read_slang, Tcl 8.6 with
-tcllib, GNU make, patch, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+The project needs ngspice, xschem, Magic, Yosys with read_slang, Tcl 8.6
+with tcllib, GNU make, patch, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
 the sign-off command that judges the project. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 stands in signoff/pending.
@@ -140,13 +158,14 @@ The sources are laid out as follows.
 |-------------------------|------------------------------------------------------------|
 | xschem/                 | leaf cells: ptat, ctat, dac, regulator, ring, shifter      |
 | spice/                  | core.spice (dac and ring) and digwake.spice (the macro)    |
+| layout/                 | core.tcl, the Magic script that draws the core             |
 | rtl/, syn/              | wake-up gate in SystemVerilog and its Yosys script         |
 | scripts/                | trim search, ngspice session, waveform measures, checked xschem netlister, gate netlister, main job, study records |
 | benches/                | ngspice decks and Tcl benches                              |
 | signoff/                | sign-off configuration, locked limits, pending list        |
 | tests/                  | tests of the Tcl code, their cases, and the planted faults |
 | studies/                | corners of the crossings, outside the sign-off             |
-| doc/                    | design review table and design failures                    |
+| doc/                    | design review table, design failures, core layout and its picture, fresh seeds, crossings |
 
 The gate is synthesised to sky130_fd_sc_hd cells, and scripts/gate_spice.tcl
 writes the mapped netlist as a SPICE subcircuit of the kit's cells, so that
@@ -155,41 +174,32 @@ not committed.
 
 ## 6 Run time
 
-The last whole run of `.ci/run` (commit 1a4d921, 2026-12-23) took 41
-minutes of wall time on 8 cores and 4.08 CPU-hours (user and system time
-from /usr/bin/time), over the 3 CPU-hour budget. The run before it (commit
-fa95375) took 33 minutes and 3.09 CPU-hours. The trim bench's eight runs
-(three corners and five mismatch samples, each about 22 points of about
-50 s) take most of it.
+Run C of `.ci/run` (commit 74965c1, clean clone, empty HOME, 2026-12-23)
+took 45.9 minutes of wall time on 8 cores and 4.46 CPU-hours of user and
+system time (/usr/bin/time), over the 3 CPU-hour budget. Three other
+single-threaded ngspice runs shared the machine for most of that run, so
+its CPU figure may be high. Run B (commit 1a4d921) had taken 41 minutes and
+4.08 CPU-hours. The benches' own times in run C add up as follows, from the
+first and last file that each run wrote:
 
-Three changes have cut the CPU time of the longest benches since then. The
-trim and wake-up sessions keep only the vectors that they measure, where a
-trim session used to keep every vector of every point. The trim search runs
-its second TRIM code where the slope's change of about 0.5 points a code
-puts it, and its first FREQ code where the DAC's law puts it from the 27 C
-frequency read between the slope points, so that it needs three points fewer
-and finds the same codes. Each dac code's window is sized from the period
-of the code before, and the steps are read from the four periods after the
-second ring rise, where neighbouring codes settle alike. Measured
-with /usr/bin/time under `signoff sim --samples 0` on 2026-12-23:
+| Bench       | Runs                              | Seconds |
+|-------------|-----------------------------------|---------|
+| trim        | 3 corners and 5 mismatch samples  | 8748    |
+| wakeup      | 3 corners and 5 mismatch samples  | 3747    |
+| dac         | 3 corners and 10 mismatch samples | 3088    |
+| supply_dip  | 3 corners                         | 479     |
+| powerdown   | 3 corners                         | 178     |
+| ring        | 3 corners                         | 162     |
+| startup     | 3 corners                         | 141     |
 
-| Bench run     | Before          | After           | Figures                                     |
-|---------------|-----------------|-----------------|---------------------------------------------|
-| trim, tt      | 1272 s, 22 runs | 784 s, 19 runs  | every point and row the same                |
-| trim, ss_cold | -               | 703 s, 18 runs  | every point the same as in the last run     |
-| trim, ff_hot  | -               | 1045 s, 20 runs | every row the same as in the last run       |
-| dac, tt       | 258 s           | 180 s           | steps within 0.0012 points, spans the same  |
-| dac, ss_cold  | -               | 170 s           | steps within 0.0011 points, spans the same  |
-| dac, ff_hot   | -               | 172 s           | steps within 0.0046 points, spans the same  |
-| wakeup, tt    | 648 s           | 532 s           | every figure the same                       |
-
-The planted fault dac_group_doubled still gives steps of +7.58%, -5.20% and
--4.61% at tt.
-
-Scaled by the share of each bench in the last whole run, the whole run
-would take about 2.8 CPU-hours, and about 0.1 more for the trim run at
-ff_hot, which that run cut short. This leaves little room under the budget.
-No whole run has been made since.
+The trim bench ran 133 points in its eight runs, about 66 s a point. Since
+run B, the trim and wake-up sessions keep only the vectors that they
+measure, the trim search needs three points fewer, and each dac code's
+window is sized from the period of the code before. On single bench runs
+(`signoff sim --samples 0`) these cut the trim bench at tt from 1272 to
+784 s, the dac bench at tt from 258 to 180 s and the wake-up bench at tt
+from 648 to 532 s, with the same codes and figures, but the whole run did
+not follow. The cut still needed stands in signoff/pending.
 
 The main job `make wake` took 11.1 minutes of wall time and 31 minutes of
 CPU time on 8 cores (/usr/bin/time, 2026-12-23, on the circuit of commit
