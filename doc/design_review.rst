@@ -239,7 +239,9 @@ commit the README gives.
      - Trim points start from the running operating point, with one
        point at each corner checked against a supply ramp; the wake-up
        bench wakes at the slowest and fastest code pairs with no search;
-       the main job runs tt alone and prints each point.
+       the main job runs tt alone and prints each point. Sessions keep only
+       the measured vectors, and the dac bench sizes each code's window.
+       Not closed: run C took 4.46 CPU-hours.
      - .ci/run timed with /usr/bin/time (README, section 6).
    * - V10
      - With EN falling while CLK is low, one more whole CLK pulse came out
@@ -311,8 +313,8 @@ Review of the revised plan
        other.
      - medium
      - The spread is judged on each corner's own codes. Both codes inside
-       3 to 28 and 3 to 60 are met for TRIM (15, 28, 5) but not for FREQ
-       at ss_cold (63) and ff_hot (0).
+       3 to 28 and 3 to 60 are met for TRIM (15, 28, 4) but not for FREQ
+       at ss_cold (63) and ff_hot (0) in sign-off run C.
      - trim bench at every corner in CI; the crossings were not run.
    * - P5
      - The trim bench alone would take 2.7 to 4.4 CPU-hours.
@@ -322,6 +324,10 @@ Review of the revised plan
        CPU on the schematic; one point at each corner is compared with a
        point settled for 30 us after a supply ramp, and a point whose
        period still moves is run again from a ramp (Digwake design
-       failures, sections 12 and 17). The extracted core is not drawn yet.
+       failures, sections 12 and 17). In sign-off run C a point cost
+       about 66 s, and on the extracted core a point at tt costs 13% more
+       than on the schematic; the macro does not run on the extracted
+       core yet.
      - trim bench, start_check_pct, at each corner in CI (row
-       trim_start).
+       trim_start): -0.0135, -0.0141 and -0.0031% in run C. The run as a
+       whole took 4.46 CPU-hours, over budget.
