@@ -33,22 +33,20 @@ held.
 ## 2 Results
 
 The tables give every row as a whole sign-off run judged it: `.ci/run` on a
-clean clone at commit 74965c1 on 2026-12-23 (run C). Both configurations
+clean clone at commit 3705878 on 2026-12-23 (run D). Both configurations
 ran. signoff/digwake.toml judges the macro with the schematic netlists of
 every block, and signoff/core.toml judges the drawn core alone on its
 extracted netlist. The real-number model is not built. Each cell gives the
-least and greatest figure at that corner. Run C ended SIGNOFF PASS for the
-core and SIGNOFF FAIL for the macro, because the trim bench of mismatch
-sample 2 stopped on a settled point that first held too few periods and
-then showed that it had not settled. Such a point now runs once more from a
-supply ramp.
+least and greatest figure at that corner. Run D ended SIGNOFF PASS for the
+core and SIGNOFF OPEN for the macro: every item that failed stands in
+signoff/pending, so the macro is not signed off.
 
 | Row                    | Limit             | tt               | ss_cold          | ff_hot           | mismatch at tt   |
 |------------------------|-------------------|------------------|------------------|------------------|------------------|
 | freq_trimmed           | 0.99 to 1.01 MHz  | 0.9979           | -                | -                | -                |
 | freq_trimmed_corners   | 0.99 to 1.01 MHz  | 0.9979           | 0.8459 (missed)  | 1.1835 (missed)  | -                |
-| drift                  | -3 to +3 %        | -0.12 to 0.05    | -0.35 to 0.30    | -0.43 to 0.11    | no figure        |
-| supply                 | -3 to +3 %        | -0.95 to 0.89    | -1.30 to 1.23    | -0.54 to 0.48    | no figure        |
+| drift                  | -3 to +3 %        | -0.12 to 0.05    | -0.35 to 0.30    | -0.43 to 0.11    | -0.24 to 0.11    |
+| supply                 | -3 to +3 %        | -0.95 to 0.89    | -1.30 to 1.23    | -0.54 to 0.48    | -1.09 to 1.02    |
 | dac_steps              | 0 to 1 %          | 0.56 to 0.93     | 0.55 to 0.92     | 0.59 to 0.98     | 0.48 to 0.94     |
 | dac_span_low           | at most -20 %     | -22.28           | -21.98           | -23.36           | -                |
 | dac_span_high          | at least 20 %     | 20.69            | 20.25            | 21.96            | -                |
@@ -98,8 +96,7 @@ seeds that the sign-off does not use, on the circuit of commit 1a79e4d
 (doc/fresh_seeds.rst). Nineteen trimmed to 0.997 to 1.004 MHz with TRIM 10
 to 17 and FREQ 17 to 42, drift within 0.26% and supply sensitivity within
 1.11%. Seed 17 failed on a settled point whose period was still moving,
-the same failure as sample 2 of run C, before the retry from a supply ramp
-was added.
+before such a point could run again from a supply ramp.
 
 ## 3 Set-up
 
@@ -174,11 +171,12 @@ not committed.
 
 ## 6 Run time
 
-Run C of `.ci/run` (commit 74965c1, clean clone, empty HOME, 2026-12-23)
-took 45.9 minutes of wall time on 8 cores and 4.46 CPU-hours of user and
-system time (/usr/bin/time), over the 3 CPU-hour budget. Three other
-single-threaded ngspice runs shared the machine for most of that run, so
-its CPU figure may be high. Run B (commit 1a4d921) had taken 41 minutes and
+Run D of `.ci/run` (commit 3705878, clean clone, empty HOME, 2026-12-23)
+took 42.5 minutes of wall time on 8 cores and 4.45 CPU-hours of user and
+system time (/usr/bin/time), over the 3 CPU-hour budget. Two other
+single-threaded ngspice runs of the crossings shared the machine for all of
+it. Run C (commit 74965c1) took 45.9 minutes and 4.46 CPU-hours with three
+other ngspice runs beside it, and run B (commit 1a4d921) 41 minutes and
 4.08 CPU-hours. The benches' own times in run C add up as follows, from the
 first and last file that each run wrote:
 
