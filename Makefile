@@ -87,12 +87,12 @@ sweeps: build
 	done; done
 
 # Each block's shortest bench and the trim bench at slow and cold and at the
-# crossings, recorded in doc/crossings.rst
+# crossings, recorded in doc/crossings.rst even where a bench misses a row
 CROSSING_BENCHES := ring ctat regulator_line regulator_loop shifter startup dac trim
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 
 crossings: build
-	@for bench in $(CROSSING_BENCHES); do \
+	-@for bench in $(CROSSING_BENCHES); do \
 	    signoff sim -j $(JOBS) studies/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0; \
 	done
 	tclsh scripts/record.tcl doc/crossings.rst "Digwake at the crossings" crossings $(CROSSING_BENCHES)

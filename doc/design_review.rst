@@ -173,8 +173,10 @@ commit the README gives.
        group per bit, a reach of about +-7.5 points at 0.45 to 0.57 points
        a code. Every corner now finds a zero-slope code inside the range
        (TRIM 15, 28 and 5). Not closed for frequency: ss_cold and ff_hot end
-       at FREQ 63 and 0 (Digwake design failures, section 11). The
-       crossings and the 20 fresh seeds were not run.
+       at FREQ 63 and 0 (Digwake design failures, section 11). At the
+       crossings ss_rc_low and ff_rc_high the trim ends at TRIM 31 and 0,
+       and 19 of 20 fresh seeds trimmed (doc/crossings.rst and
+       doc/fresh_seeds.rst).
      - trim bench at every corner and mismatch sample in CI.
    * - V4
      - Diode and base at L=4 and units at L=20, so the slope was said to
@@ -315,7 +317,8 @@ Review of the revised plan
      - The spread is judged on each corner's own codes. Both codes inside
        3 to 28 and 3 to 60 are met for TRIM (15, 28, 4) but not for FREQ
        at ss_cold (63) and ff_hot (0) in sign-off run C.
-     - trim bench at every corner in CI; the crossings were not run.
+     - trim bench at every corner in CI, and at the crossings with make
+       crossings, outside CI: FREQ 40 and 18 at ss_rc_low and ff_rc_high.
    * - P5
      - The trim bench alone would take 2.7 to 4.4 CPU-hours.
      - medium

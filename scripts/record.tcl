@@ -4,28 +4,34 @@
 
 # Reads every run folder that signoff sim left for the given benches of one
 # configuration and writes, for each bench, a table of each figure's least
-# and greatest value at each corner or sample. A run that printed a failure
+# and greatest value at each corner or sample, from the bench's logs and
+# the log of its post-processing. A run that printed a failure
 # or no figure is written down as such.
 
 proc run_figures {folder} {
-    foreach name {command.log run.log} {
+    set logs {}
+    foreach name {command.log run.log post.log} {
         set log [file join $folder $name]
-        if {[file readable $log]} break
+        if {[file readable $log]} {
+            lappend logs $log
+        }
     }
-    if {![file readable $log]} {
+    if {[llength $logs] == 0} {
         return [dict create status "no log"]
     }
     set figures [dict create]
     set failure ""
-    set handle [open $log]
-    while {[gets $handle line] >= 0} {
-        if {[regexp {^\s*(\w+) = ([-+0-9.eE]+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict lappend figures $name $value
-        } elseif {$failure eq "" && [regexp -nocase {bench failed|error[: ]} $line]} {
-            set failure [string trim $line]
+    foreach log $logs {
+        set handle [open $log]
+        while {[gets $handle line] >= 0} {
+            if {[regexp {^\s*(\w+) = ([-+0-9.eE]+)\s*$} $line -> name value] && [string is double -strict $value]} {
+                dict lappend figures $name $value
+            } elseif {$failure eq "" && [regexp -nocase {bench failed|error[: ]} $line]} {
+                set failure [string trim $line]
+            }
         }
+        close $handle
     }
-    close $handle
     if {$failure ne ""} {
         return [dict create status "failed: [string range $failure 0 160]" figures $figures]
     }

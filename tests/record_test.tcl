@@ -37,6 +37,16 @@ test::case "figures of a run are read by name" {
     test::equal [dict get $result figures drift_pct] {-1.5 2.0} drift_pct
 }
 
+test::case "figures of a bench's post-processing log are read too" {
+    set folder [run_folder post "ngspice run, no figures here\n"]
+    set handle [open [file join $folder post.log] w]
+    puts $handle "ptat_settle_us = 2.1003\niosc_settle_us = 7.7895"
+    close $handle
+    set result [run_figures $folder]
+    test::equal [dict get $result status] ok status
+    test::equal [dict get $result figures iosc_settle_us] 7.7895 iosc_settle_us
+}
+
 test::case "a missing log and a log without figures are written down" {
     global scratch
     set empty [file join $scratch empty]
