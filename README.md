@@ -97,6 +97,11 @@ seeds that the sign-off does not use, on the circuit of commit 1a79e4d
 to 17 and FREQ 17 to 42, drift within 0.26% and supply sensitivity within
 1.11%. Seed 17 failed on a settled point whose period was still moving,
 before such a point could run again from a supply ramp.
+`make crossings` ran each block's shortest bench and the trim bench at
+ss_cold, ff_hot_low, ss_rc_low and ff_rc_high on the circuit of commit
+74965c1 (doc/crossings.rst). ss_rc_low and ff_rc_high trim to 0.9977 and
+1.0037 MHz, but at TRIM 31 and 0. dac_span_high reads 19.53% at ss_rc_low
+against 20%. Drift stays within -0.82% to +0.66% at every crossing.
 
 ## 3 Set-up
 
