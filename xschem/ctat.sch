@@ -34,7 +34,7 @@ C {lab_pin.sym} 200 90 0 1 {name=l12 sig_type=std_logic lab=rb[5:0],VSS}
 C {lab_pin.sym} 180 60 0 0 {name=l13 sig_type=std_logic lab=VSS}
 T {lower string, 7 units: the replica carries the whole} 100 110 0 0 0.2 0.2 {}
 T {string current, so no other branch loads the tap} 100 125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MM[1:0] L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MM L=20 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {CTAT device, 2 units at a fixed overdrive} 430 50 0 0 0.2 0.2 {}
