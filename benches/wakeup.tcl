@@ -16,8 +16,7 @@ source [file join $root scripts figures.tcl]
 # disable (about 1 us after RUN falls) and after a sleep longer than the rail
 # divider's time constant; its awake times differ by about a third of a
 # period, so that EN falls at three phases of CLKR. A last run at the fast
-# pair starts the gate's registers and the shifter's latch at 1. A mismatch
-# sample wakes once at each pair, since only its duty cycle is judged.
+# pair starts the gate's registers and the shifter's latch at 1.
 set ramp 5e-6
 set tail 4e-6
 # A high phase shorter than this fraction of the settled period is a runt.
@@ -27,10 +26,18 @@ set runs {
     fast   {0 63}  {{7e-6 16e-6} {25e-6 16.35e-6} {71e-6 16.7e-6}}  0
     forced {0 63}  {{7e-6 16e-6}}                                    1
 }
+
+# A mismatch sample is judged on its duty cycle alone, which needs five
+# released periods. It wakes once at each pair and stays awake long enough
+# for a wake-up and five periods as at typical (6.3 us and 1.5 us on the
+# slow pair, 4.1 us and 0.66 us on the fast one), with at least two periods
+# of room. A pair that shows fewer released edges runs again with the awake
+# time of the corner run.
 set sample_runs {
-    slow   {31 0}  {{7e-6 30e-6}}  0
-    fast   {0 63}  {{7e-6 16e-6}}  0
+    slow   {31 0}  {{7e-6 17e-6}}  {{7e-6 30e-6}}  0
+    fast   {0 63}  {{7e-6 9e-6}}   {{7e-6 16e-6}}  0
 }
+set released_edges 6
 
 # A CLK rise that starts more than this after EN falls is late: the bound on
 # the gate's CLKR-to-CLK delay at the slow corner.
@@ -135,13 +142,58 @@ proc clock_delay_ns {table vdd} {
     return [expr {$worst * 1e9}]
 }
 
+# Writes the deck of one wake-up run and starts it.
+proc start_pair {name codes times forced} {
+    global folder ramp tail
+    lassign $codes trim_code freq_code
+    set deck [file join $folder wake_$name.sp]
+    write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $times] $forced
+    lassign [lindex $times end] last awake
+    set stop [expr {$last + $awake + $tail}]
+    return [start_wake $deck [file join $folder ngspice_$name.log] $stop]
+}
+
+# Fewest CLK rises between an EN rise and the EN fall after it.
+proc fewest_released {table vdd} {
+    set times [measure::column $table time]
+    set half [expr {$vdd / 2.0}]
+    set enable [measure::column $table v(en)]
+    set en_falls [measure::crossings $times $enable $half fall]
+    set clock_rises [measure::crossings $times [measure::column $table v(clk)] $half rise]
+    set fewest ""
+    foreach start [measure::crossings $times $enable $half rise] {
+        set stop [lindex [measure::after $en_falls $start] 0]
+        if {$stop eq ""} {
+            set stop [lindex $times end]
+        }
+        set count 0
+        foreach rise [measure::after $clock_rises $start] {
+            if {$rise < $stop} {
+                incr count
+            }
+        }
+        if {$fewest eq "" || $count < $fewest} {
+            set fewest $count
+        }
+    }
+    return [expr {$fewest eq "" ? 0 : $fewest}]
+}
+
 # Finishes the started runs and adds their figures up.
 proc finish_runs {pending_name vdd} {
-    global folder runt_fraction aperture
+    global folder runt_fraction aperture released_edges
     upvar 1 $pending_name pending wake_times wake_times duties duties \
         first_periods first_periods delays delays runts runts late late
-    foreach {name enables job} $pending {
+    foreach {name codes fallback forced enables job} $pending {
         set table [finish_wake $job [file join $folder wake_$name.txt]]
+
+        # short sample run with too few periods
+        if {[llength $fallback] > 0 && [fewest_released $table $vdd] < $released_edges} {
+            set again ${name}_again
+            set job [start_pair $again $codes $fallback $forced]
+            set table [finish_wake $job [file join $folder wake_$again.txt]]
+        }
+
         set result [figures::wake $table $vdd $enables $runt_fraction 5 $aperture]
         lappend wake_times {*}[dict get $result wake_us]
         lappend duties {*}[dict get $result duty_pct]
@@ -156,7 +208,7 @@ proc finish_runs {pending_name vdd} {
 
 # ---------------------------------------------------------------- main
 proc main {} {
-    global env root folder ramp runs sample_runs tail runt_fraction aperture
+    global env root folder runs sample_runs
     set folder $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
     set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
@@ -176,15 +228,22 @@ proc main {} {
             error "DIGWAKE_WORKERS must be a whole number of at least 1, not '$workers'"
         }
     }
+
+    # runs of this corner or sample, each with its fallback times
+    if {$sample} {
+        set plan $sample_runs
+    } else {
+        set plan {}
+        foreach {name codes times forced} $runs {
+            lappend plan $name $codes $times {} $forced
+        }
+    }
+
     set pending {}
-    foreach {name codes times forced} [expr {$sample ? $sample_runs : $runs}] {
-        lassign $codes trim_code freq_code
-        set deck [file join $folder wake_$name.sp]
-        write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $times] $forced
-        lassign [lindex $times end] last awake
-        set stop [expr {$last + $awake + $tail}]
-        lappend pending $name [llength $times] [start_wake $deck [file join $folder ngspice_$name.log] $stop]
-        if {[llength $pending] / 3 < $workers} continue
+    foreach {name codes times fallback forced} $plan {
+        lappend pending $name $codes $fallback $forced [llength $times] \
+            [start_pair $name $codes $times $forced]
+        if {[llength $pending] / 6 < $workers} continue
         finish_runs pending $vdd
     }
     finish_runs pending $vdd
