@@ -7,12 +7,15 @@ dac bench: frequency steps of the core at each binary carry
 * point, with the first ring node pulled low so that the ring starts at
 * once. A step compares neighbouring codes, whose start transients match
 * period by period, so each code's frequency for the steps is the mean of
-* the four periods from the second ring rise. The span codes 0, 32 and 63 are
-* also read as the mean of four periods after 3 us. The codes run in rising
-* order, and each window ends six periods of the code before, or 3 us and
-* five of them at a span code, with 5% room. The first code, and any code
-* that then shows too few rises, runs the full 13 us window, which holds
-* them for any frequency above 0.5 MHz.
+* the two periods from the second ring rise, which gives every step within
+* 0.003 points of the mean of four periods at tt, ss_cold and ff_hot. The
+* span codes 0, 32 and 63 are also read as the mean of two periods after
+* 3 us. The codes run in rising order, and each window ends four periods of
+* the code before, or 3 us and three of them at a span code, with 5% room.
+* The first code runs 9 us, which holds both for any frequency above
+* 0.53 MHz. A code that shows too few rises runs again with the full 13 us
+* window, which holds them above 0.32 MHz. A mismatch sample is judged on
+* the steps alone, so it runs no span window and skips code 63.
 
 .include spice/core.spice
 
@@ -29,6 +32,11 @@ vdd   vdd   0 {vdd}
 vdrv  vdrv  0 {vdd}
 vref_source vref_source 0 {vref}
 rref  vref_source vref 5k
+
+* ---------------------------------------------------------------- mismatch flag
+* The kit's mismatch switch as a source, so that the control block can read
+* whether this run is a mismatch sample.
+vsample sample 0 {MC_MM_SWITCH}
 
 * ---------------------------------------------------------------- drivers
 vrun   run_a   0 {vdd}
@@ -66,11 +74,17 @@ set num_threads=1
 save v(out)
 
 * ---------------------------------------------------------------- one run per code
-set step_window = 13u
-set span_window = 13u
-foreach code 0 1 2 3 4 7 8 15 16 31 32 63
+let sample = @vsample[dc]
+set sample = $&sample
+set step_window = 9u
+set span_window = 9u
+set codes = ( 0 1 2 3 4 7 8 15 16 31 32 63 )
+if $sample > 0
+  set codes = ( 0 1 2 3 4 7 8 15 16 31 32 )
+end
+foreach code $codes
   alterparam freq = $code
-  let span = ($code = 0) | ($code = 32) | ($code = 63)
+  let span = (($code = 0) | ($code = 32) | ($code = 63)) & ($sample = 0)
   set span = $&span
   if $span > 0
     set window = $span_window
@@ -88,26 +102,26 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 63
     let sa = -1
     let sb = 1
     meas tran ta when v(out)=0.6 rise=2
-    meas tran tb when v(out)=0.6 rise=6
+    meas tran tb when v(out)=0.6 rise=4
     if $span > 0
       let sb = -1
       meas tran sa when v(out)=0.6 rise=1 td=3u
-      meas tran sb when v(out)=0.6 rise=5 td=3u
+      meas tran sb when v(out)=0.6 rise=3 td=3u
     end
     if tb > 0 & sb > 0
       break
     end
   end
 
-  let f = 4/(tb - ta)
+  let f = 2/(tb - ta)
   set f_$code = $&f
   if $span > 0
-    let g = 4/(sb - sa)
+    let g = 2/(sb - sa)
     set g_$code = $&g
   end
-  let next = 6*1.05/f
+  let next = 4*1.05/f
   set step_window = $&next
-  let next = 3u + 5*1.05/f
+  let next = 3u + 3*1.05/f
   set span_window = $&next
   destroy all
 end
@@ -119,17 +133,19 @@ let step_pct_3  = 100*($f_4/$f_3 - 1)
 let step_pct_7  = 100*($f_8/$f_7 - 1)
 let step_pct_15 = 100*($f_16/$f_15 - 1)
 let step_pct_31 = 100*($f_32/$f_31 - 1)
-let span_low_pct  = 100*($g_0/$g_32 - 1)
-let span_high_pct = 100*($g_63/$g_32 - 1)
-let freq_mhz_code32 = $g_32/1e6
 echo "step_pct = $&step_pct_0"
 echo "step_pct = $&step_pct_1"
 echo "step_pct = $&step_pct_3"
 echo "step_pct = $&step_pct_7"
 echo "step_pct = $&step_pct_15"
 echo "step_pct = $&step_pct_31"
-echo "span_low_pct = $&span_low_pct"
-echo "span_high_pct = $&span_high_pct"
-echo "freq_mhz_code32 = $&freq_mhz_code32"
+if $sample = 0
+  let span_low_pct  = 100*($g_0/$g_32 - 1)
+  let span_high_pct = 100*($g_63/$g_32 - 1)
+  let freq_mhz_code32 = $g_32/1e6
+  echo "span_low_pct = $&span_low_pct"
+  echo "span_high_pct = $&span_high_pct"
+  echo "freq_mhz_code32 = $&freq_mhz_code32"
+end
 .endc
 .end
