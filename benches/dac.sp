@@ -8,14 +8,15 @@ dac bench: frequency steps of the core at each binary carry
 * once. A step compares neighbouring codes, whose start transients match
 * period by period, so each code's frequency for the steps is the mean of
 * the two periods from the second ring rise, which gives every step within
-* 0.004 points of the mean of four periods at tt, ss_cold and ff_hot. The
-* span codes 0, 32 and 63 are also read as the mean of two periods after
-* 3 us. The codes run in rising order, and each window ends four periods of
-* the code before, or 3 us and three of them at a span code, with 5% room.
-* The first code runs 9 us, which holds both for any frequency above
-* 0.53 MHz. A code that shows too few rises runs again with the full 13 us
-* window, which holds them above 0.32 MHz. A mismatch sample is judged on
-* the steps alone, so it runs no span window and skips code 63.
+* 0.005 points of the mean of four periods at tt, ss_cold and ff_hot, on the
+* schematic and on the extracted core. The span codes 0, 32 and 63 are also
+* read as the mean of two periods after 3 us. The codes run in rising order,
+* and each window ends four periods of the code before, or 3 us and three of
+* them at a span code, with 5% room. The first code runs 9 us, which holds
+* both for any frequency above 0.53 MHz. A code that shows too few rises
+* runs again with the full 13 us window, which holds them above 0.32 MHz. A
+* mismatch sample is judged on the steps alone, so it runs no span window
+* and skips code 63.
 
 .include spice/core.spice
 
