@@ -14,8 +14,6 @@ dac bench: frequency steps of the core at each binary carry
 * that then shows too few rises, runs the full 13 us window, which holds
 * them for any frequency above 0.5 MHz.
 
-.include spice/core.spice
-
 .param freq = 32
 .param freq5 = {floor(freq/32)}
 .param freq4 = {floor(freq/16) - 2*floor(freq/32)}

@@ -7,7 +7,6 @@ powerdown bench: macro supply current after a run and a disable
 * macro's current alone. Run once with every code low and once with every
 * code high.
 
-.include spice/core.spice
 .include spice/digwake.spice
 .include build/gate/wake_gate.spice
 .include benches/fixture.spice

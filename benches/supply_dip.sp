@@ -3,7 +3,6 @@ supply dip bench: power-on reset re-arm and clock recovery of the macro
 * supply_dip.sp: macro through a supply dip with EN held high
 * ----------------------------------------------------------------------------
 
-.include spice/core.spice
 .include spice/digwake.spice
 .include build/gate/wake_gate.spice
 

@@ -77,7 +77,7 @@ proc write_wake_deck {path trim_code freq_code ramp en_source forced} {
     set handle [open $path w]
     puts $handle "* [file tail $path]: Digwake wake-up at held codes"
     foreach file [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-            $root/spice/core.spice $root/spice/digwake.spice $root/build/gate/wake_gate.spice \
+            $root/spice/digwake.spice $root/build/gate/wake_gate.spice \
             $root/benches/fixture.spice] {
         puts $handle ".include [file normalize $file]"
     }

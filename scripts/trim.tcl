@@ -26,7 +26,7 @@ namespace eval trim {
 
     # ring node pulled low in the operating point, so that the ring starts
     # at once from a settled bias instead of resting on its balance point
-    variable kick_node    v(xdut.xcore.xring.osc1)
+    variable kick_node    osc1
 
     # command that runs a list of points at once, or none
     variable batch        ""
@@ -55,12 +55,25 @@ namespace eval trim {
 }
 
 # ---------------------------------------------------------------- deck
+# A ring node inside the macro, as the netlist names it: xring.NODE where
+# the core's schematic holds the ring as a subcircuit, and xring_NODE in the
+# flat netlist that is extracted from the core's layout.
+proc trim::ring_node {netlist node} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    if {[regexp -nocase -line {^\.subckt\s+ring\s} $text]} {
+        return v(xdut.xcore.xring.$node)
+    }
+    return v(xdut.xcore.xring_$node)
+}
+
 proc trim::write_deck {path header netlist root} {
     variable ramp
     variable en_delay
     variable kick_node
     set includes [lmap file [list $header $netlist \
-        $root/spice/core.spice $root/spice/digwake.spice $root/build/gate/wake_gate.spice \
+        $root/spice/digwake.spice $root/build/gate/wake_gate.spice \
         $root/benches/fixture.spice] {file normalize $file}]
     set handle [open $path w]
     puts $handle "* [file tail $path]: one Digwake run for the trim search"
@@ -74,7 +87,7 @@ proc trim::write_deck {path header netlist root} {
     set enable [expr {$ramp + $en_delay}]
     puts $handle ".param trim=16 freq=32 tramp=$ramp settled=1"
     puts $handle "ven en_drive 0 pwl(0 {vdd*settled} $enable {vdd*settled} [expr {$enable + 1e-9}] {vdd})"
-    puts $handle ".ic $kick_node=0"
+    puts $handle ".ic [trim::ring_node $netlist $kick_node]=0"
     puts $handle ".save v(xdut.clkr) i(vdd)"
     puts $handle ".end"
     close $handle
