@@ -258,17 +258,17 @@ proc mirror_row {} {
             lappend half diode
         }
     }
-    set row [list [fet dummy_left pfet_01v8 37.2 4 VDD VDD VDD]]
+    set row [list [fet dummy_left pfet_01v8 33.6 4 VDD VDD VDD]]
     foreach kind [concat $half [lreverse $half]] {
         if {$kind eq "base"} {
             lappend row [fet base$base pfet_01v8 20.2 4 IOSC ISUM VDD]
             incr base
         } else {
-            lappend row [fet diode$diode pfet_01v8 37.2 4 ISUM ISUM VDD]
+            lappend row [fet diode$diode pfet_01v8 33.6 4 ISUM ISUM VDD]
             incr diode
         }
     }
-    lappend row [fet dummy_right pfet_01v8 37.2 4 VDD VDD VDD]
+    lappend row [fet dummy_right pfet_01v8 33.6 4 VDD VDD VDD]
     return $row
 }
 
@@ -430,7 +430,7 @@ proc mim_row {} {
 
 # Rows from the bottom up, each with the gap between its devices, the
 # track pitch of the channel under it, and whether that channel packs its
-# tracks. The mirror row's wider gaps hold well taps, which its 37.2 um
+# tracks. The mirror row's wider gaps hold well taps, which its 33.6 um
 # devices need within the latch-up distance. The ring's channels have
 # twice the pitch, which keeps the coupling between its nets small.
 set rows [list [list 1.6 $pitch [mirror_row] 0]]
@@ -622,9 +622,9 @@ for {set k 0} {$k < $count} {incr k} {
     }
 }
 
-# The detector is 429 um tall and stands alone at the left, its terminals
+# The detector is 387.5 um tall and stands alone at the left, its terminals
 # dropping into channel 0.
-set detector [fet detect pfet_01v8 429 4 SENSE ISUM VDD]
+set detector [fet detect pfet_01v8 387.5 4 SENSE ISUM VDD]
 foreach pin [place $detector 1.0 $base(0) 1] {
     lassign $pin net px py
     drop $px $py $track(0,down,$net)
@@ -673,7 +673,7 @@ foreach {tap net first last} {
         }
     }
 }
-ring n VDD 1.0 $base(0) 5.58 [expr {$base(0) + 429.8}] 0
+ring n VDD 1.0 $base(0) 5.58 [expr {$base(0) + 388.3}] 0
 
 # ---------------------------------------------------------------- tracks and trunks
 # A net with tracks in more than one channel, or a port, gets a trunk. The

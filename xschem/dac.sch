@@ -19,8 +19,8 @@ C {iopin.sym} -1720 80 0 0 {name=p11 lab=ISUM}
 C {opin.sym} 2840 330 0 0 {name=p12 lab=IOSC}
 T {Summing diode, base and binary groups on the ISUM gate line} -600 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -520 0 0 0 {name=MOFF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -280 0 0 0 {name=MDETECT L=4 W=429 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -40 0 0 0 {name=MDIODE[25:0] L=4 W=37.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -280 0 0 0 {name=MDETECT L=4 W=387.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -40 0 0 0 {name=MDIODE[25:0] L=4 W=33.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MBASE[9:0] L=4 W=20.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MUNIT5[31:0] L=20 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MUNIT4[15:0] L=20 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -29,8 +29,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MUNIT2[3:0] L=20 W=10 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=MUNIT1[1:0] L=20 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 0 0 0 {name=MUNIT0 L=20 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {holds the line at VDD while\nRUN is low and recharges it\nin about 0.1 us} -640 -300 0 0 0.25 0.25 {}
-T {detector at the diode's length,\nW/L 107.25 or 0.44 of the diode,\nso it trips near the diode's\nown current density} -300 -250 0 0 0.25 0.25 {}
-T {summing diode, W/L 241.8\nor D = 483.6 units of 10/20.\nIOSC = ISUM (B + FREQ) / D,\n0.275 of ISUM at FREQ 32.\nThe ratio is common to every\ncode, so the diode stays short.} -20 -400 0 0 0.25 0.25 {}
+T {detector at the diode's length,\nW/L 96.875 or 0.44 of the diode,\nso it trips near the diode's\nown current density} -300 -250 0 0 0.25 0.25 {}
+T {summing diode, W/L 218.4\nor D = 436.8 units of 10/20.\nIOSC = ISUM (B + FREQ) / D,\n0.304 of ISUM at FREQ 32.\nThe ratio is common to every\ncode, so the diode stays short.} -20 -400 0 0 0.25 0.25 {}
 T {base, B = 101 units at\nthe diode's length. B sets\nthe first carry, largest at\nff_hot, and the span above\nFREQ 32, least at ss_cold.} 260 -400 0 0 0.25 0.25 {}
 T {Binary groups, each steered to IOSC or to the dump} 440 -500 0 0 0.4 0.4 {}
 T {units 10/20 of 200 um2 each for 1.5% current spread at -40 C,\nin groups of 32, 16, 8, 4, 2 and 1} 540 -300 0 0 0.25 0.25 {}
