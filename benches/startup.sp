@@ -2,15 +2,15 @@ startup bench: bias chain settling after a supply ramp
 * ----------------------------------------------------------------------------
 * startup.sp: PTAT and IOSC settling from a zero supply
 * ----------------------------------------------------------------------------
-* The bias chain as in the macro: ptat and ctat summed into the DAC's diode,
-* the regulator taking IREG and feeding the rail to ctat and the ring load,
-* and IOSC into the ring's input device. RUN comes 5 us after the ramp ends,
+* The bias chain as in the macro: ptat and ctat summed into the core's DAC
+* diode, and the regulator taking IREG and feeding the rail to ctat and the
+* core's ring. IOSC stays inside the core, so a replica of the ring's 1/4
+* current source, its gate driven to that of the ring's input device, reads
+* it as the ring's sources copy it. RUN comes 5 us after the ramp ends,
 * drops for 1 us at 40 us and rises again. At 60 us the supply dips to 0.8 V
 * for 10 us with RUN high; RUN comes from buffers on the same supply, so it
 * dips with it as the wake-up gate's output would. The 1 ms ramp ends before
 * its dip. benches/startup_post.tcl reads the waveforms.
-
-.include spice/core.spice
 
 .param tramp = 10u
 .param trun  = {tramp + 5u}
@@ -45,14 +45,15 @@ xbuf_freq0 0      0 0 vdrv vdrv freq0 sky130_fd_sc_hd__buf_2
 xptat      vdd 0 run runb trim4 trim3 trim2 trim1 trim0 iptat ireg ptat
 xctat      vrail 0 run isum ctat
 xregulator vdd 0 vref run runb ireg vrail regulator
-xdac       vdd 0 run runb freq5 freq4 freq3 freq2 freq1 freq0 isum iosc dac
+xcore      vdd 0 vrail run runb freq5 freq4 freq3 freq2 freq1 freq0 isum out outb core
 vsense_ptat isum iptat 0
 
-* ring input device and the regulator's typical load
-vsense_iosc iosc iosc_ring 0
-xring_input iosc_ring iosc_ring 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=1 nf=1
+* IOSC replica at the drain voltage of the ring's input device
+biosc_gate iosc_gate 0 v = v(xcore.iosc)
+biosc_bias iosc_bias 0 v = v(xcore.iosc)
+vsense_iosc iosc_bias iosc_drain 0
+xiosc_copy iosc_drain iosc_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-rload vrail 0 700k
 
 .control
 set num_threads=1

@@ -12,6 +12,10 @@ set hold      5e-6
 set ptat_min  0.5e-6
 set iosc_min  0.1e-6
 
+# The IOSC replica carries the ring's ripple, so it is read as its mean
+# over one period of the ring near 1 MHz.
+set ripple 1e-6
+
 # supply dip of the 10 us ramp run: down at 60 us, back at 72 us
 set dip_start 60e-6
 set dip_end   72e-6
@@ -50,6 +54,14 @@ proc dip_recovery {table name before_time dip_start dip_end band hold} {
         [expr {$low * 1e6}]]
 }
 
+proc read_run {path} {
+    global ripple
+    set table [measure::read_table $path]
+    dict set table i(vsense_iosc) [measure::running_mean [measure::column $table time] \
+        [measure::column $table i(vsense_iosc)] $ripple]
+    return $table
+}
+
 # ---------------------------------------------------------------- figures
 # Each figure is measured on its own, so that a current that never settles
 # hides no other figure. A figure that cannot be measured is named on both
@@ -77,7 +89,7 @@ proc main {} {
     # first enable after each ramp
     foreach {file start ramp_end} {startup_ramp_10us.txt 12e-6 10e-6 startup_ramp_1ms.txt 1.002e-3 1e-3} {
         set stop [expr {$ramp_end + 30e-6}]
-        if {[catch {measure::read_table [file join $folder $file]} table]} {
+        if {[catch {read_run [file join $folder $file]} table]} {
             report ptat_settle_us [list error $table]
             report iosc_settle_us [list error $table]
             continue
@@ -87,7 +99,7 @@ proc main {} {
     }
 
     # re-enable 1 us after RUN fell
-    if {[catch {measure::read_table [file join $folder startup_ramp_10us.txt]} table]} {
+    if {[catch {read_run [file join $folder startup_ramp_10us.txt]} table]} {
         error $table
     }
     set end [expr {$dip_start - 1e-6}]

@@ -225,6 +225,41 @@ proc measure::average {times values start stop} {
     return [expr {$area / $covered}]
 }
 
+# Mean of values over the window before each sample, by the trapezoid
+# rule, or over all samples so far where fewer than window seconds lie
+# behind. Takes out a ripple whose period is the window.
+proc measure::running_mean {times values window} {
+    if {$window <= 0} {
+        error "window must be positive, not $window"
+    }
+    set areas {0.0}
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set step [expr {[lindex $times $index] - [lindex $times $index-1]}]
+        lappend areas [expr {[lindex $areas end] + 0.5 * $step * ([lindex $values $index] + [lindex $values $index-1])}]
+    }
+    set first [lindex $times 0]
+    set back 0
+    set means {}
+    foreach time $times area $areas value $values {
+        set from [expr {max($first, $time - $window)}]
+        while {[lindex $times $back+1] <= $from && $back + 1 < [llength $times]} {
+            incr back
+        }
+        if {$time <= $from} {
+            lappend means $value
+            continue
+        }
+        set left [lindex $times $back]
+        set right [lindex $times $back+1]
+        set share [expr {$right > $left ? ($from - $left) / double($right - $left) : 0.0}]
+        set share [expr {min(1.0, max(0.0, $share))}]
+        set at [expr {[lindex $values $back] + $share * ([lindex $values $back+1] - [lindex $values $back])}]
+        set before [expr {[lindex $areas $back] + 0.5 * ($from - $left) * ([lindex $values $back] + $at)}]
+        lappend means [expr {($area - $before) / ($time - $from)}]
+    }
+    return $means
+}
+
 # ---------------------------------------------------------------- figures
 proc measure::deviation_pct {value reference} {
     if {$reference == 0} {

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] probes.tcl]
 
 namespace eval trim {
     # run timing, seconds
@@ -55,19 +56,6 @@ namespace eval trim {
 }
 
 # ---------------------------------------------------------------- deck
-# A ring node inside the macro, as the netlist names it: xring.NODE where
-# the core's schematic holds the ring as a subcircuit, and xring_NODE in the
-# flat netlist that is extracted from the core's layout.
-proc trim::ring_node {netlist node} {
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    if {[regexp -nocase -line {^\.subckt\s+ring\s} $text]} {
-        return v(xdut.xcore.xring.$node)
-    }
-    return v(xdut.xcore.xring_$node)
-}
-
 proc trim::write_deck {path header netlist root} {
     variable ramp
     variable en_delay
@@ -75,6 +63,9 @@ proc trim::write_deck {path header netlist root} {
     set includes [lmap file [list $header $netlist \
         $root/spice/digwake.spice $root/build/gate/wake_gate.spice \
         $root/benches/fixture.spice] {file normalize $file}]
+    set handle [open $netlist]
+    set ring [probes::ring [read $handle] xdut.xcore]
+    close $handle
     set handle [open $path w]
     puts $handle "* [file tail $path]: one Digwake run for the trim search"
     foreach file $includes {
@@ -87,7 +78,7 @@ proc trim::write_deck {path header netlist root} {
     set enable [expr {$ramp + $en_delay}]
     puts $handle ".param trim=16 freq=32 tramp=$ramp settled=1"
     puts $handle "ven en_drive 0 pwl(0 {vdd*settled} $enable {vdd*settled} [expr {$enable + 1e-9}] {vdd})"
-    puts $handle ".ic [trim::ring_node $netlist $kick_node]=0"
+    puts $handle ".ic v([dict get $ring $kick_node])=0"
     puts $handle ".save v(xdut.clkr) i(vdd)"
     puts $handle ".end"
     close $handle
