@@ -173,3 +173,21 @@ test::case "a missing column fails" {
     set table [measure::read_table [file join $cases wave_good.txt]]
     test::fails "*no column*" {measure::column $table v(clk)}
 }
+
+# ---------------------------------------------------------------- running mean
+test::case "running mean of a ramp and of a rippled level" {
+    set means [measure::running_mean {0 1 2 3 4} {0 1 2 3 4} 2]
+    test::near [lindex $means 1] 0.5 1e-12 "mean over the first second"
+    test::near [lindex $means 4] 3.0 1e-12 "mean over the last two seconds"
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 400} {incr index} {
+        lappend times [expr {$index * 1e-8}]
+        lappend values [expr {1.0 + 0.05 * sin(2 * acos(-1) * $index * 1e-2)}]
+    }
+    test::near [lindex [measure::running_mean $times $values 1e-6] end] 1.0 1e-6 "rippled level"
+}
+
+test::case "running mean refuses an empty window" {
+    test::fails "window must be positive*" {measure::running_mean {0 1} {1 1} 0}
+}
