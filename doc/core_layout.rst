@@ -22,21 +22,29 @@ not overlap on one line.
 
 .. image:: core_layout.png
 
-The signoff run of core.toml on 2026-12-23 measured 110,084 um2, found no
-DRC error and matched the layout to the schematic without its wire loads.
-The planted open DAC unit failed LVS. On the extracted core the dac bench
-gave these figures.
+The macro's benches of signoff/digwake.toml simulate the core as extracted
+from this layout. The extracted ring runs about 10% slower than the
+schematic with its wire-load estimates, so the summing diode's units are
+33.6 um wide (D = 436.8 units) and the detector 387.5 um, which places the
+trimmed code near FREQ 32 again. With them the cell measures 99,621 um2,
+and the run of core.toml (drc and lvs, 2026-12-23) found no DRC error and
+matched the layout to the schematic without its wire loads. The planted
+open DAC unit fails LVS.
+
+The dac bench gave these figures on the extracted core. The tt row comes
+from the dac bench of signoff/digwake.toml after the diode change, and the
+other rows from the run of core.toml before it, with 37.2 um diode units.
 
 =========  ===============  ==================  ==================
 Corner     Steps            Code 32, extracted  Code 32, schematic
 =========  ===============  ==================  ==================
-tt         0.559 to 0.934%  0.913 MHz           1.018 MHz
+tt         0.549 to 0.917%  1.000 MHz           -
 ss_cold    0.550 to 0.920%  0.689 MHz           0.762 MHz
 ff_hot     0.594 to 0.984%  1.127 MHz           1.267 MHz
 =========  ===============  ==================  ==================
 
-The schematic column comes from the dac bench of signoff/digwake.toml on
-the same day, with the schematic's wire-load estimates in place.
+The schematic column comes from the dac bench of signoff/digwake.toml
+before the diode change, with the schematic's wire-load estimates in place.
 
 Each stage node carries 13.2 to 18.4 fF in the extracted netlist. The MIM
 cell holds 5.6 fF of it between its plates and to the substrate (7.3 fF on
