@@ -661,3 +661,76 @@ Cause
 Fix
    Not taken. The DAC keeps the L=4 detector without drain holds. A faster
    IOSC at ss_cold needs the rail and ICTAT settled before the boost ends.
+
+26. Extracted core slower than its schematic
+=============================================
+
+Failure
+   With the core extracted from its layout as the macro's leaf, the ring
+   ran 10 to 11% slower than on the schematic, and tt trimmed at TRIM 16
+   and FREQ 46 instead of TRIM 15 and FREQ 27 (trim bench, tt, extracted
+   core, signoff sim, 2026-12-23).
+
+Cause
+   The drawn wiring is far above the schematic's estimates. Each stage node
+   carries 13.2 to 18.4 fF against 2 fF, IOSC 211 fF against 22 fF, ISUM
+   1.5 pF against 20 fF, and the DAC group lines 82 to 413 fF against
+   5 fF. Only the stage nodes set the period, and their wiring adds about
+   10% to the MIM and device capacitance of each node.
+
+Fix
+   The summing diode's 26 units narrow from 37.2 to 33.6 um (D = 436.8
+   units), so that IOSC at FREQ 32 rises from 0.275 to 0.304 of ISUM, and
+   the detector from 429 to 387.5 um, so that it still carries 0.44 of the
+   diode's current. B and the binary groups are unchanged, so the steps
+   and spans keep their relative sizes. The dac bench gave 1.000 MHz at
+   FREQ 32 and TRIM 16, steps of 0.549 to 0.917%, and spans of -22.05% and
+   +20.38% (dac bench, tt, extracted core, signoff sim, 2026-12-23). The
+   trim bench found TRIM 17 and FREQ 34 with 1.0024 MHz, drift within
+   -0.105 to +0.114% and supply sensitivity within -1.03 to +0.96% (trim
+   bench, tt, extracted core, signoff sim, 2026-12-23). The core passes DRC
+   and LVS and covers 99,621 um2.
+
+27. Settled trim point short of the ramp on the extracted core
+===============================================================
+
+Failure
+   The held-code point at 27 C read 1.002368 MHz from the running
+   operating point and 1.002572 MHz from a supply ramp, so trim_start gave
+   -0.0203% against its 0.02% bound (trim bench, tt, extracted core,
+   signoff sim, 2026-12-23).
+
+Cause
+   As in section 12, the ring starts from a still operating point, and the
+   rail and ISUM then settle under its load. On the extracted core the
+   settled point's frequency rises from 1.0015 MHz in its second period to
+   1.00223 MHz at 6.5 us and 1.00257 MHz after 12 us, where it stays (one
+   24 us run of the point from the trim bench's deck, outside CI). The
+   window from 5.5 us reads the tail of that rise.
+
+Fix
+   Not closed. A window from 7.5 us would read about -0.009% and one from
+   8.5 us about -0.004% at tt, at about 22% and 33% more CPU time for each
+   trim point, and the slow corner settles more slowly still.
+
+28. Ring hold and MIM share on the extracted core
+==================================================
+
+Failure
+   The ring bench on the extracted core gave a held-node swing of
+   48.1 mV at tt and 62.7 mV at ff_hot, where ring_hold allows 50 mV, and
+   a MIM share of 68.0% at tt and 63.8% at ff_hot, against 74.8% and 70.8%
+   on the schematic (ring bench, tt and ff_hot, extracted core, signoff
+   sim, 2026-12-23).
+
+Cause
+   The ring bench now feeds the core at ISUM, and RUN switches the DAC as
+   well as the ring's hold device, so IOSC stops while RUN is low. Only
+   OSC1 is then driven, and OSC3 drifts on leakage after the rail comes
+   up. On the schematic the bench fed IOSC to the ring directly and kept
+   it flowing through the hold. The share falls because the drawn wiring
+   adds 13.2 to 18.4 fF to each node, where the schematic estimated 2 fF.
+
+Fix
+   Not closed. The macro's own hold, with IOSC stopped, is what the row now
+   judges.

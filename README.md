@@ -66,8 +66,11 @@ The drawn core, extracted, from the same run:
 | dac_steps | 0 to 1 % | 0.56 to 0.93 | 0.55 to 0.92 | 0.59 to 0.98 |
 
 DRC found no violation, LVS matched 186 devices and 14 ports, and the cell
-covers 110,084 um2 (doc/core_layout.rst). The macro's benches do not yet
-simulate the extracted core, which stands in signoff/pending.
+covered 110,084 um2. The macro's benches now simulate the extracted core.
+Its summing diode and detector were narrowed for it, so that tt trims at
+TRIM 17 and FREQ 34 (1.0024 MHz), and the cell now covers 99,621 um2
+(doc/core_layout.rst, Digwake design failures, section 26). The rows below
+come from the schematic and predate that change.
 
 Rows of the project's own, from the same run (schematic):
 
