@@ -10,7 +10,7 @@ source [file join $root scripts probes.tcl]
 # against its base B = 101 units, with every FREQ bit low. The base and the
 # diode share their length, so IOSC follows the bench current over
 # temperature.
-set iosc     0.95e-6
+set iosc     0.943e-6
 set dac_base 101.0
 set dac_sum  436.8
 set vrail    1.2
