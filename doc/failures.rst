@@ -698,7 +698,8 @@ Failure
    The held-code point at 27 C read 1.002368 MHz from the running
    operating point and 1.002572 MHz from a supply ramp, so trim_start gave
    -0.0203% against its 0.02% bound (trim bench, tt, extracted core,
-   signoff sim, 2026-12-23).
+   signoff sim, 2026-12-23). At ss_cold it gave -0.040% (same bench at
+   ss_cold).
 
 Cause
    As in section 12, the ring starts from a still operating point, and the
