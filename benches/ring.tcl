@@ -319,6 +319,9 @@ proc main {} {
     if {$count == 0} {
         error "no figures in $log"
     }
+    if {![regexp -line {^measure_failures = 0$} $text]} {
+        error "a measure of the ring failed (see $log)"
+    }
 }
 
 if {[catch main message]} {
