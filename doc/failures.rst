@@ -719,10 +719,10 @@ Fix
 
 Failure
    The ring bench on the extracted core gave a held-node swing of
-   48.1 mV at tt and 62.7 mV at ff_hot, where ring_hold allows 50 mV, and
-   a MIM share of 68.0% at tt and 63.8% at ff_hot, against 74.8% and 70.8%
-   on the schematic (ring bench, tt and ff_hot, extracted core, signoff
-   sim, 2026-12-23).
+   48.1 mV at tt, 36.2 mV at ss_cold and 62.7 mV at ff_hot, where
+   ring_hold allows 50 mV, and a MIM share of 68.0%, 71.9% and 63.8%,
+   against 74.8%, 78.5% and 70.8% on the schematic (ring bench at the
+   three corners, extracted core, signoff sim, 2026-12-23).
 
 Cause
    The ring bench now feeds the core at ISUM, and RUN switches the DAC as
