@@ -18,8 +18,6 @@ dac bench: frequency steps of the core at each binary carry
 * mismatch sample is judged on the steps alone, so it runs no span window
 * and skips code 63.
 
-.include spice/core.spice
-
 .param freq = 32
 .param freq5 = {floor(freq/32)}
 .param freq4 = {floor(freq/16) - 2*floor(freq/32)}

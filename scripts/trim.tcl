@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] probes.tcl]
 
 namespace eval trim {
     # run timing, seconds
@@ -26,7 +27,7 @@ namespace eval trim {
 
     # ring node pulled low in the operating point, so that the ring starts
     # at once from a settled bias instead of resting on its balance point
-    variable kick_node    v(xdut.xcore.xring.osc1)
+    variable kick_node    osc1
 
     # command that runs a list of points at once, or none
     variable batch        ""
@@ -60,8 +61,11 @@ proc trim::write_deck {path header netlist root} {
     variable en_delay
     variable kick_node
     set includes [lmap file [list $header $netlist \
-        $root/spice/core.spice $root/spice/digwake.spice $root/build/gate/wake_gate.spice \
+        $root/spice/digwake.spice $root/build/gate/wake_gate.spice \
         $root/benches/fixture.spice] {file normalize $file}]
+    set handle [open $netlist]
+    set ring [probes::ring [read $handle] xdut.xcore]
+    close $handle
     set handle [open $path w]
     puts $handle "* [file tail $path]: one Digwake run for the trim search"
     foreach file $includes {
@@ -74,7 +78,7 @@ proc trim::write_deck {path header netlist root} {
     set enable [expr {$ramp + $en_delay}]
     puts $handle ".param trim=16 freq=32 tramp=$ramp settled=1"
     puts $handle "ven en_drive 0 pwl(0 {vdd*settled} $enable {vdd*settled} [expr {$enable + 1e-9}] {vdd})"
-    puts $handle ".ic $kick_node=0"
+    puts $handle ".ic v([dict get $ring $kick_node])=0"
     puts $handle ".save v(xdut.clkr) i(vdd)"
     puts $handle ".end"
     close $handle
