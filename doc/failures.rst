@@ -735,3 +735,76 @@ Cause
 Fix
    Not closed. The macro's own hold, with IOSC stopped, is what the row now
    judges.
+
+29. Attempt: TRIM steered between equal PTAT and CTAT units
+============================================================
+
+Failure
+   freq_trimmed_corners is missed at ss_cold and ff_hot (sections 10, 11
+   and 15).
+
+Attempt
+   The PTAT source resistor is fixed at 71 units, so the PTAT unit current
+   and IREG no longer move with TRIM. The ctat cell takes VDD and TRIM: its
+   fixed-overdrive device (one unit) feeds a PMOS diode of 4 units, whose
+   one-unit copy drives an NMOS diode of 9 units. Its output units match
+   the PTAT output unit (L=4, W=0.5, each with an lvt cascode), near
+   27 nA at tt and 27 C. ISUM is 22 fixed PTAT units, 58 fixed CTAT units
+   and groups of 16, 8, 4, 2 and 1 units, and a TRIM bit high moves its
+   group from the PTAT output to the CTAT output. The string and the
+   replica still carry no TRIM-dependent current, so the requirement on
+   ICTAT over TRIM becomes one on the CTAT core current and on the 27 C
+   sum (ctat bench). Quick decks of the whole macro at TRIM 16 and FREQ 32
+   placed the split and the 27 C sum. The trim bench then gave the
+   following (schematic, signoff sim, 2026-12-23).
+
+   ========  ====  ====  ========  ============  ============  =========
+   Corner    TRIM  FREQ  MHz       drift %       supply %      active uA
+   ========  ====  ====  ========  ============  ============  =========
+   tt        15    31    0.9991    -0.24..0.07   -1.44..1.11   9.91
+   ss_cold   31    63    0.9462    -0.28..0.18   -1.75..1.43   8.99
+   ff_hot    3     1     0.9974    -0.34..0.01   -1.00..0.63   11.13
+   ========  ====  ====  ========  ============  ============  =========
+
+   At tt the CTAT core draws 1.244 uA from VDD at 27 C, the same to
+   0.001% over TRIM 0 to 31, and the 27 C sum moves 0.40% over the codes,
+   because the CTAT unit is 1.5% above the PTAT unit. A code moves the
+   sum's slope by 0.51 points, and TRIM reaches 15.8 points (ctat bench).
+   regulator_phase_margin reads 56.7 to 72.1 degrees and ptat_startup 1.49
+   to 1.50 us at tt, as before.
+
+Why it fell short
+   The TRIM term is gone. At ss_cold the frequency at FREQ 32 stays near
+   0.78 MHz from TRIM 16 to TRIM 31 (0.754 and 0.784 MHz at -40 C), and the
+   trimmed frequency rose from 0.8459 to 0.9462 MHz. ff_hot now trims
+   inside the row, at 0.9974 MHz, but at FREQ 1 and TRIM 3, with no code
+   to spare. What remains at ss_cold is the corner itself. The PTAT unit
+   falls 12% with the resistor corner and the CTAT unit 12% with the nfet
+   corner, and the ring gives 13% less frequency per current with
+   the MIM corner, while the DAC adds at most about 20% above FREQ 32.
+   ss_cold is still 4.4% short at FREQ 63. A share of ISUM that rises with
+   the resistor or MIM corner is needed, since every source used here
+   falls with both.
+
+   The TRIM range does not hold the corners either. A code moves the
+   end-to-end slope by 0.49 points at tt, 0.46 at ss_cold and 0.47 at
+   ff_hot. At TRIM 16 the slope is -0.30% at tt, +6.84% at ss_cold and
+   -6.07% at ff_hot, so ss_cold ends at TRIM 31 and ff_hot at TRIM 3 with
+   tt at 15. A coarser step or a smaller spread of the ring's slope is
+   needed to keep both ends inside 3 to 28.
+
+   Three side effects were seen at tt. The supply figure grew from
+   -0.95..0.89% to -1.44..1.11%, because the drain of the PMOS copy follows
+   VDD while its diode does not. The active current rose from 8.68 to
+   9.91 uA with the CTAT core and its two mirrors. trim_start reads
+   -0.0262% against 0.02% (-0.0135% before), and -0.023% at ss_cold. Its
+   cause was not looked into.
+
+Not taken
+   The circuit was built and measured on a branch and not merged, because
+   ss_cold still misses the row, both corners end outside TRIM 3 to 28,
+   trim_start is missed at two corners, and the CTAT output units add
+   about 170 devices to every whole-circuit simulation. It is the first
+   recorded attempt at freq_trimmed_corners. The next one needs a share of
+   ISUM that rises with the resistor or MIM corner, together with this
+   TRIM.
