@@ -150,9 +150,10 @@ commit the README gives.
      - Inverters lvt 4/0.5 (NMOS) and 1/1 (PMOS), 7 by 7 um MIM, IOSC
        0.86 uA for 1 MHz. Frequency per current within -2.6 to 0% of tt at
        ss, ff, sf and fs with typical passives; slope +1.4% at tt; inverter
-       leakage at most 1.8% of IOSC (fs, 85 C). The MIM share is 71 to 79%,
-       short of 85%, and the slope still spreads over 12.4 points (Digwake
-       design failures, section 10).
+       leakage at most 1.8% of IOSC (fs, 85 C). The MIM share is 71 to 79%
+       on the schematic and 64 to 72% on the extracted core (run E), short
+       of 85%, and the slope still spreads over 12.4 points (Digwake design
+       failures, sections 10 and 28).
      - ring bench at the three corners in CI (rows ring_slope,
        ring_leakage, ring_mim_share, ring_hold, ring_restart); sf and fs
        from a copied deck, once, outside CI.
@@ -242,8 +243,10 @@ commit the README gives.
        point at each corner checked against a supply ramp; the wake-up
        bench wakes at the slowest and fastest code pairs with no search;
        the main job runs tt alone and prints each point. Sessions keep only
-       the measured vectors, and the dac bench sizes each code's window.
-       Not closed: run C took 4.46 CPU-hours.
+       the measured vectors, and the dac bench sizes each code's window
+       and reads two periods a code. Parallel units of the PTAT and CTAT
+       cells are one kit device each. Not closed: run E, with the
+       extracted core, took 3.96 CPU-hours.
      - .ci/run timed with /usr/bin/time (README, section 6).
    * - V10
      - With EN falling while CLK is low, one more whole CLK pulse came out
@@ -262,7 +265,7 @@ commit the README gives.
        bench, signoff sim, 2026-12-23). The DAC line itself still settles
        in about 9 us at tt (startup bench, iosc_settle_us).
      - wakeup bench, first_period_pct, at the three corners in CI (row
-       first_period).
+       first_period): -2.07 to +2.95% in run E, on the extracted core.
    * - V12
      - The schematics were grids with a label on every pin, and a missing
        brace silently renamed a net.
@@ -315,8 +318,11 @@ Review of the revised plan
        other.
      - medium
      - The spread is judged on each corner's own codes. Both codes inside
-       3 to 28 and 3 to 60 are met for TRIM (15, 28, 4) but not for FREQ
-       at ss_cold (63) and ff_hot (0) in sign-off run C.
+       3 to 28 and 3 to 60 are met for TRIM (17, 30, 7) but not for FREQ
+       at ss_cold (63) and ff_hot (0) in sign-off run E, on the extracted
+       core. A TRIM steered between equal PTAT and CTAT units was tried on
+       the schematic core and not taken (Digwake design failures, section
+       29).
      - trim bench at every corner in CI, and at the crossings with make
        crossings, outside CI: FREQ 40 and 18 at ss_rc_low and ff_rc_high.
    * - P5
@@ -327,10 +333,9 @@ Review of the revised plan
        CPU on the schematic; one point at each corner is compared with a
        point settled for 30 us after a supply ramp, and a point whose
        period still moves is run again from a ramp (Digwake design
-       failures, sections 12 and 17). In sign-off run C a point cost
-       about 66 s, and on the extracted core a point at tt costs 13% more
-       than on the schematic; the macro does not run on the extracted
-       core yet.
+       failures, sections 12 and 17). In sign-off run E, on the extracted
+       core, a point cost about 51 s.
      - trim bench, start_check_pct, at each corner in CI (row
-       trim_start): -0.0135, -0.0141 and -0.0031% in run C. The run as a
-       whole took 4.46 CPU-hours, over budget.
+       trim_start): -0.0204, -0.036 and -0.0023% in run E, missed at tt
+       and ss_cold (section 27). The run as a whole took 3.96 CPU-hours,
+       over budget.

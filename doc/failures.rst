@@ -808,3 +808,23 @@ Not taken
    recorded attempt at freq_trimmed_corners. The next one needs a share of
    ISUM that rises with the resistor or MIM corner, together with this
    TRIM.
+
+30. DAC span short at ss_cold on the extracted core
+===================================================
+
+Failure
+   dac_span_high read 19.99% at ss_cold against 20% in sign-off run E, on
+   the extracted core with the narrowed summing diode. It was 20.25% on
+   the schematic core in run D, and 20.39% at tt and 21.55% at ff_hot in
+   run E.
+
+Cause
+   Not isolated. The narrower diode raises IOSC by about a tenth at every
+   code, and the ring's frequency grows less than in proportion to its
+   current, least so at ss_cold (section 15), so the span above FREQ 32
+   has less room there than on the schematic.
+
+Fix
+   None yet. A smaller base widens the span but raises the first carry,
+   which reads 0.96% at ff_hot in run E, so the base has a window of a few
+   units that must be found again on the extracted core.
