@@ -245,8 +245,8 @@ commit the README gives.
        the main job runs tt alone and prints each point. Sessions keep only
        the measured vectors, and the dac bench sizes each code's window
        and reads two periods a code. Parallel units of the PTAT and CTAT
-       cells are one kit device each. Not closed: run E, with the
-       extracted core, took 3.96 CPU-hours.
+       cells are one kit device each. Not closed: runs E and F, with the
+       extracted core, took 3.96 and 3.63 CPU-hours.
      - .ci/run timed with /usr/bin/time (README, section 6).
    * - V10
      - With EN falling while CLK is low, one more whole CLK pulse came out
@@ -334,7 +334,7 @@ Review of the revised plan
        point settled for 30 us after a supply ramp, and a point whose
        period still moves is run again from a ramp (Digwake design
        failures, sections 12 and 17). In sign-off run E, on the extracted
-       core, a point cost about 51 s.
+       core, a point cost about 51 s, and about 47 s in run F.
      - trim bench, start_check_pct, at each corner in CI (row
        trim_start): -0.0204, -0.036 and -0.0023% in run E, missed at tt
        and ss_cold (section 27). The run as a whole took 3.96 CPU-hours,

@@ -41,7 +41,8 @@ signoff/core.toml judges the drawn core alone. The real-number model is not
 built. Each cell gives the least and greatest figure at that corner. Run E
 ended SIGNOFF PASS for the core and SIGNOFF FAIL for the macro, because
 dac_span_high missed at ss_cold and was not yet on the pending list. Run F,
-at commit a79b3f3, which changed only that list, is recorded in section 6.
+at commit a79b3f3, which changed only that list, gave the same figures
+and ended SIGNOFF OPEN (section 6).
 
 | Row                    | Limit             | tt               | ss_cold          | ff_hot           | mismatch at tt   |
 |------------------------|-------------------|------------------|------------------|------------------|------------------|
@@ -190,23 +191,25 @@ not committed.
 
 ## 6 Run time
 
-Run E of `.ci/run` (commit 4d07fd9, clean clone, empty HOME, 2026-12-23,
-nothing else running) took 34.9 minutes of wall time on 8 cores and 3.96
-CPU-hours of user and system time (/usr/bin/time), over the 3 CPU-hour
-budget. RUN_F_LINE The benches' own times in run E add up
-as follows, from the first and last file that each run wrote:
+Run F of `.ci/run` (commit a79b3f3, clean clone, empty HOME, 2026-12-23,
+nothing else running) ended SIGNOFF PASS for the core and SIGNOFF OPEN for
+the macro, with exit status 0 and the same figures as run E. It took 32.4
+minutes of wall time on 8 cores and 3.63 CPU-hours of user and system time
+(/usr/bin/time), over the 3 CPU-hour budget. Run E took 34.9 minutes and
+3.96 CPU-hours for the same simulations. The benches' own times in run F
+add up as follows, from the first and last file that each run wrote:
 
 | Bench       | Runs                              | Seconds |
 |-------------|-----------------------------------|---------|
-| trim        | 3 corners and 5 mismatch samples  | 7767    |
-| wakeup      | 3 corners and 5 mismatch samples  | 2436    |
-| dac         | 3 corners and 10 mismatch samples | 1529    |
-| startup     | 3 corners                         | 565     |
-| ring        | 3 corners                         | 551     |
-| supply_dip  | 3 corners                         | 446     |
-| powerdown   | 1 corner                          | 156     |
+| trim        | 3 corners and 5 mismatch samples  | 7178    |
+| wakeup      | 3 corners and 5 mismatch samples  | 2128    |
+| dac         | 3 corners and 10 mismatch samples | 1357    |
+| ring        | 3 corners                         | 515     |
+| startup     | 3 corners                         | 510     |
+| supply_dip  | 3 corners                         | 434     |
+| powerdown   | 1 corner                          | 148     |
 
-The trim bench ran 153 points in its eight runs, about 51 s a point. Run D
+The trim bench ran 153 points in its eight runs, about 47 s a point. Run D
 (commit 3705878, schematic core) had taken 4.45 CPU-hours. Since then the
 parallel units of the PTAT and CTAT cells are one kit device each, which cut
 a trim point by about 15% in a single-point comparison (same period
