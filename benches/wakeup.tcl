@@ -10,21 +10,34 @@ source [file join $root scripts figures.tcl]
 # The macro is woken at the code pairs that give the lowest and the highest
 # frequency that it can hold: the longest PTAT resistor with the DAC at
 # zero, and the shortest with the DAC at full scale. Every trimmed part lies
-# between them. Each run ramps the supply from zero and then wakes the macro
-# at each {EN rise, awake time} pair. The slow pair wakes once, with room for
-# ten periods near 0.4 MHz. The fast pair wakes after the ramp, 2 us after a
-# disable (about 1 us after RUN falls) and after a sleep longer than the rail
-# divider's time constant; its awake times differ by about a third of a
-# period, so that EN falls at three phases of CLKR. A last run at the fast
-# pair starts the gate's registers and the shifter's latch at 1.
-set ramp 5e-6
+# between them. Each run ramps the supply from zero over its own ramp time
+# and then wakes the macro at each {EN rise, awake time} pair. The slow pair
+# wakes once, with room for ten periods near 0.4 MHz. The fast pair wakes
+# 2 us after a 5 us ramp, 2 us after a disable (about 1 us after RUN falls)
+# and after a sleep longer than the rail divider's time constant; its awake
+# times differ by about a third of a period, so that EN falls at three
+# phases of CLKR. A run at the fast pair starts the gate's registers and the
+# shifter's latch at 1. The last two runs raise EN as a fast supply ramp
+# ends, at the codes that the trim bench finds at the corner, with room for
+# ten periods near 1 MHz.
 set tail 4e-6
 # A high phase shorter than this fraction of the settled period is a runt.
 set runt_fraction 0.3
 set runs {
-    slow   {31 0}  {{7e-6 30e-6}}                                    0
-    fast   {0 63}  {{7e-6 16e-6} {25e-6 16.35e-6} {71e-6 16.7e-6}}  0
-    forced {0 63}  {{7e-6 16e-6}}                                    1
+    slow      {31 0}   5e-6    {{7e-6 30e-6}}                                    0
+    fast      {0 63}   5e-6    {{7e-6 16e-6} {25e-6 16.35e-6} {71e-6 16.7e-6}}  0
+    forced    {0 63}   5e-6    {{7e-6 16e-6}}                                    1
+    ramp_1us  trimmed  1e-6    {{1e-6 20e-6}}                                    0
+    ramp_200n trimmed  0.2e-6  {{0.2e-6 20e-6}}                                  0
+}
+
+# TRIM and FREQ that the trim bench found at each corner in sign-off run F.
+# They follow the trim, so a change to the circuit that moves a corner's
+# codes is carried here by hand.
+set trimmed {
+    tt       {17 34}
+    ss_cold  {30 63}
+    ff_hot   {7 0}
 }
 
 # A mismatch sample is judged on its duty cycle alone, which needs five
@@ -34,8 +47,8 @@ set runs {
 # of room. A pair that shows fewer released edges runs again with the awake
 # time of the corner run.
 set sample_runs {
-    slow   {31 0}  {{7e-6 17e-6}}  {{7e-6 30e-6}}  0
-    fast   {0 63}  {{7e-6 9e-6}}   {{7e-6 16e-6}}  0
+    slow   {31 0}  5e-6  {{7e-6 17e-6}}  {{7e-6 30e-6}}  0
+    fast   {0 63}  5e-6  {{7e-6 9e-6}}   {{7e-6 16e-6}}  0
 }
 set released_edges 6
 
@@ -143,8 +156,8 @@ proc clock_delay_ns {table vdd} {
 }
 
 # Writes the deck of one wake-up run and starts it.
-proc start_pair {name codes times forced} {
-    global folder ramp tail
+proc start_pair {name codes ramp times forced} {
+    global folder tail
     lassign $codes trim_code freq_code
     set deck [file join $folder wake_$name.sp]
     write_wake_deck $deck $trim_code $freq_code $ramp [en_pwl $times] $forced
@@ -184,13 +197,13 @@ proc finish_runs {pending_name vdd} {
     global folder runt_fraction aperture released_edges
     upvar 1 $pending_name pending wake_times wake_times duties duties \
         first_periods first_periods delays delays runts runts late late
-    foreach {name codes fallback forced enables job} $pending {
+    foreach {name codes ramp fallback forced enables job} $pending {
         set table [finish_wake $job [file join $folder wake_$name.txt]]
 
         # short sample run with too few periods
         if {[llength $fallback] > 0 && [fewest_released $table $vdd] < $released_edges} {
             set again ${name}_again
-            set job [start_pair $again $codes $fallback $forced]
+            set job [start_pair $again $codes $ramp $fallback $forced]
             set table [finish_wake $job [file join $folder wake_$again.txt]]
         }
 
@@ -208,7 +221,7 @@ proc finish_runs {pending_name vdd} {
 
 # ---------------------------------------------------------------- main
 proc main {} {
-    global env root folder runs sample_runs
+    global env root folder runs sample_runs trimmed
     set folder $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
     set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
@@ -233,17 +246,24 @@ proc main {} {
     if {$sample} {
         set plan $sample_runs
     } else {
+        set corner $env(SIGNOFF_CORNER)
         set plan {}
-        foreach {name codes times forced} $runs {
-            lappend plan $name $codes $times {} $forced
+        foreach {name codes ramp times forced} $runs {
+            if {$codes eq "trimmed"} {
+                if {![dict exists $trimmed $corner]} {
+                    error "no trimmed codes for corner $corner"
+                }
+                set codes [dict get $trimmed $corner]
+            }
+            lappend plan $name $codes $ramp $times {} $forced
         }
     }
 
     set pending {}
-    foreach {name codes times fallback forced} $plan {
-        lappend pending $name $codes $fallback $forced [llength $times] \
-            [start_pair $name $codes $times $forced]
-        if {[llength $pending] / 6 < $workers} continue
+    foreach {name codes ramp times fallback forced} $plan {
+        lappend pending $name $codes $ramp $fallback $forced [llength $times] \
+            [start_pair $name $codes $ramp $times $forced]
+        if {[llength $pending] / 7 < $workers} continue
         finish_runs pending $vdd
     }
     finish_runs pending $vdd
