@@ -828,3 +828,39 @@ Fix
    None yet. A smaller base widens the span but raises the first carry,
    which reads 0.96% at ff_hot in run E, so the base has a window of a few
    units that must be found again on the extracted core.
+
+31. Wake-up over 10 us at ss_cold with EN at the end of a fast ramp
+===================================================================
+
+Failure
+   With EN rising as the supply ramp ends, at TRIM 30 and FREQ 63, the
+   wakeup bench at ss_cold read 10.14 us after a 1 us ramp and 10.73 us
+   after a 0.2 us ramp, against 10 us (signoff sim, extracted core). The
+   bench's other runs raise EN 2 us after a 5 us ramp, and those had
+   passed.
+
+Cause
+   Two nodes that are meant to be at VDD when RUN rises were still
+   charging. The PTAT start-up's kick node is charged only through MSU,
+   four series pfets of L=20 gated by ng, whose channels must charge
+   before kick rises: after a 1 us ramp kick was near 0.1 V when EN rose,
+   so the kick did not act and the PTAT started about 0.8 us late. In the
+   regulator the OTA's mirror node MIRR reaches VDD in power-down only
+   through the L=20 input pair and the tail, over microseconds; starting
+   from near 0 V it left the OTA to slew the pass gate slowly, and the
+   rail came up about 0.5 us later than with EN 2 us after the ramp.
+
+Fix
+   MSP (pfet, W=1 L=0.5, gate RUN) holds kick at VDD while RUN is low, and
+   MOFFM (pfet, W=1 L=0.5, gate RUN) holds MIRR at VDD. Both are off while
+   the macro runs, and the power-down current at ff_hot still reads 23.4
+   to 44.9 nA (powerdown bench). With MSP alone the wakeup bench at
+   ss_cold read 9.46 and 9.76 us; with both it reads 8.08 and 8.42 us,
+   and three mismatch samples of the same two runs 7.66 to 8.43 us
+   (signoff sim, outside CI).
+   The first released period in those runs is 3.05 and 3.17% long
+   (3.09 and 3.16% before the fix), outside the project's 3%. In a probe
+   of the 1 us case outside the bench, the ring period, VRAIL and the
+   DAC's gate line settle together with a time constant of about 1.8 us
+   after the start, and the fix does not shorten it; first_period stays
+   on the pending list.

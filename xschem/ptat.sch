@@ -273,8 +273,10 @@ C {lab_pin.sym} -260 -400 0 0 {name=l112 sig_type=std_logic lab=RUN}
 N -220 -370 -220 -330 {}
 N -220 -330 -20 -330 {}
 T {RUN low: mirror off, diodes pulled down} -380 -300 0 0 0.2 0.2 {}
-T {Start-up: MSN holds kick low while the loop conducts. With RUN high and} 2900 -640 0 0 0.2 0.2 {}
-T {the loop dead, MSU pulls kick up and MS2 pulls pg down, at any time.} 2900 -620 0 0 0.2 0.2 {}
+T {Start-up: MSN holds kick low while the loop conducts. With RUN high and} 2900 -700 0 0 0.2 0.2 {}
+T {the loop dead, MSU pulls kick up and MS2 pulls pg down, at any time.} 2900 -680 0 0 0.2 0.2 {}
+T {MSP holds kick at VDD while RUN is low, because MSU's long channel} 2900 -660 0 0 0.2 0.2 {}
+T {takes microseconds to charge and would miss an EN at the ramp's end.} 2900 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 -400 0 0 {name=MSU[3:0] L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 -430 0 1 {name=l113 sig_type=std_logic lab=VDD,su[2:0]}
 C {lab_pin.sym} 2960 -370 0 1 {name=l114 sig_type=std_logic lab=su[2:0],kick}
@@ -292,6 +294,13 @@ C {lab_pin.sym} 2960 -200 0 1 {name=l117 sig_type=std_logic lab=VSS}
 T {senses the loop, strong against MSU} 2800 -160 0 0 0.2 0.2 {}
 N 2960 -230 2960 -300 {}
 C {lab_wire.sym} 2960 -300 0 0 {name=l118 sig_type=std_logic lab=kick}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 -380 0 0 {name=MSP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 -410 0 1 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3080 -380 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3040 -380 0 0 {name=l179 sig_type=std_logic lab=RUN}
+N 3080 -350 3080 -300 {}
+N 2960 -300 3080 -300 {}
+T {kick precharge} 3100 -360 0 0 0.2 0.2 {}
 N 2920 -200 2900 -200 {}
 N 2900 -200 2900 -40 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -200 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -125,6 +125,13 @@ T {opens the mirror while RUN is low} 320 -80 0 0 0.25 0.25 {}
 C {lab_wire.sym} 160 -120 0 0 {name=w25 sig_type=std_logic lab=MSRC}
 T {Pass device and compensation} 560 -900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -640 0 0 {name=MOFFP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -400 0 0 {name=MOFFM L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -140 -430 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -140 -400 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -180 -400 0 0 {name=l67 sig_type=std_logic lab=RUN}
+N -140 -370 -140 -360 {lab=MIRR}
+N -140 -360 0 -360 {lab=MIRR}
+T {holds the OTA mirror at VDD\nwhile RUN is low, so the OTA\nturns the pass device on\nas soon as EN rises} -420 -340 0 0 0.25 0.25 {}
 C {lab_pin.sym} 580 -640 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 -640 0 0 {name=l27 sig_type=std_logic lab=RUN}
 T {pass off while\nRUN is low} 480 -760 0 0 0.25 0.25 {}
