@@ -265,7 +265,9 @@ commit the README gives.
        bench, signoff sim, 2026-12-23). The DAC line itself still settles
        in about 9 us at tt (startup bench, iosc_settle_us).
      - wakeup bench, first_period_pct, at the three corners in CI (row
-       first_period): -2.07 to +2.95% in run E, on the extracted core.
+       first_period): -2.09 to +2.94% in run G on the extracted core with
+       EN 2 us after a 5 us ramp; 3.05 and 3.17% at ss_cold with EN at the
+       end of a 1 us and a 0.2 us ramp (missed).
    * - V12
      - The schematics were grids with a label on every pin, and a missing
        brace silently renamed a net.
@@ -274,6 +276,12 @@ commit the README gives.
        netlister refuses an xschem error, a record inside an unclosed
        brace and any automatically named net.
      - make check: broken copies of ring.sch are refused.
+   * - V13
+     - EN at the end of a 1 us supply ramp: wake-up 10.14 us at ss_cold.
+     - medium
+     - RUN-low pfets precharge the PTAT kick and OTA mirror nodes (Digwake
+       design failures, section 31).
+     - wakeup bench in CI: 8.08 and 8.42 us, run G.
 
 Review of the revised plan
 ==========================
