@@ -265,8 +265,8 @@ commit the README gives.
        bench, signoff sim, 2026-12-23). The DAC line itself still settles
        in about 9 us at tt (startup bench, iosc_settle_us).
      - wakeup bench, first_period_pct, at the three corners in CI (row
-       first_period): -2.09 to +2.94% in run G on the extracted core with
-       EN 2 us after a 5 us ramp; 3.05 and 3.17% at ss_cold with EN at the
+       first_period): -2.09 to +2.94% in run G on the extracted core at
+       the extreme code pairs; 3.05 and 3.17% at ss_cold with EN at the
        end of a 1 us and a 0.2 us ramp (missed).
    * - V12
      - The schematics were grids with a label on every pin, and a missing

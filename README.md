@@ -33,36 +33,47 @@ held.
 ## 2 Results
 
 The tables give every row as a whole sign-off run judged it: `.ci/run` on a
-clean clone at commit 4d07fd9 on 2026-12-23 (run E). Both configurations
+clean clone at commit 77370af on 2026-12-24 (run G). Both configurations
 ran. signoff/digwake.toml judges the macro with the schematic netlists of
 the ptat, ctat, regulator and shifter cells and of the gate's kit cells,
 and with the core (DAC and ring) as extracted from its layout.
 signoff/core.toml judges the drawn core alone. The real-number model is not
-built. Each cell gives the least and greatest figure at that corner. Run E
-ended SIGNOFF PASS for the core and SIGNOFF FAIL for the macro, because
-dac_span_high missed at ss_cold and was not yet on the pending list. Run F,
-at commit a79b3f3, which changed only that list, gave the same figures
-and ended SIGNOFF OPEN (section 6).
+built. Each cell gives the least and greatest figure at that corner. Run G
+ended SIGNOFF PASS for the core and SIGNOFF FAIL for the macro: besides the
+rows on the pending list, mismatch sample 3 of the trim bench hung in
+ngspice's operating point and gave no drift or supply figure, so the
+mismatch cells of those rows hold the four other samples. That hang now
+stands on the pending list too (section 7).
+
+The wakeup bench wakes the macro in two ways. The extreme code pairs, TRIM
+31 with FREQ 0 and TRIM 0 with FREQ 63, are woken with EN 2 us after a 5 us
+supply ramp, and the fast pair twice more, after a disable and after a long
+sleep. The codes that the trim bench finds at each corner are woken with EN
+rising as a 1 us and as a 0.2 us supply ramp ends. The wakeup and
+first_period cells give the range of the extreme pairs, then the two
+ramp-end runs in that order.
 
 | Row                    | Limit             | tt               | ss_cold          | ff_hot           | mismatch at tt   |
 |------------------------|-------------------|------------------|------------------|------------------|------------------|
 | freq_trimmed           | 0.99 to 1.01 MHz  | 1.0024           | -                | -                | -                |
 | freq_trimmed_corners   | 0.99 to 1.01 MHz  | 1.0024           | 0.8201 (missed)  | 1.1061 (missed)  | -                |
-| drift                  | -3 to +3 %        | -0.10 to 0.11    | -0.23 to 0.28    | -0.25 to 0.05    | -0.22 to 0.27    |
-| supply                 | -3 to +3 %        | -1.03 to 0.97    | -1.30 to 1.23    | -0.56 to 0.49    | -1.14 to 1.08    |
-| dac_steps              | 0 to 1 %          | 0.55 to 0.92     | 0.54 to 0.91     | 0.58 to 0.96     | 0.43 to 0.96     |
+| drift                  | -3 to +3 %        | -0.11 to 0.11    | -0.23 to 0.28    | -0.25 to 0.05    | -0.19 to 0.21 (4 of 5 samples) |
+| supply                 | -3 to +3 %        | -1.03 to 0.97    | -1.30 to 1.23    | -0.56 to 0.50    | -1.11 to 1.02 (4 of 5 samples) |
+| dac_steps              | 0 to 1 %          | 0.55 to 0.92     | 0.54 to 0.91     | 0.58 to 0.96     | 0.49 to 0.96     |
 | dac_span_low           | at most -20 %     | -22.05           | -21.86           | -23.05           | -                |
-| dac_span_high          | at least 20 %     | 20.39            | 19.99 (missed)   | 21.55            | -                |
-| wakeup                 | at most 10 us     | 4.39 to 6.28     | 6.72 to 9.91     | 3.23 to 4.58     | -                |
-| duty                   | 40 to 60 %        | 47.4 to 48.6     | 47.8 to 48.6     | 47.4 to 49.7     | 47.2 to 49.3     |
+| dac_span_high          | at least 20 %     | 20.39            | 19.98 (missed)   | 21.55            | -                |
+| wakeup                 | at most 10 us     | 4.39 to 6.27; 5.17, 5.22 | 6.68 to 9.87; 8.08, 8.42 | 3.23 to 4.58; 3.79, 3.81 | -  |
+| duty                   | 40 to 60 %        | 47.4 to 48.6     | 47.6 to 48.6     | 47.4 to 49.7     | 46.9 to 48.9     |
 | runts                  | 0                 | 0                | 0                | 0                | -                |
 | active_current         | at most 12 uA     | 9.02             | -                | -                | -                |
 | powerdown              | at most 250 nA    | -                | -                | 23.4 to 44.9     | -                |
 | regulator_phase_margin | at least 45 deg   | 56.7 to 72.1     | 53.6 to 67.6     | 73.1 to 83.2     | -                |
-| ptat_startup           | at most 5 us      | 1.28             | 1.82             | 0.96             | -                |
+| ptat_startup           | at most 5 us      | 1.29             | 1.82             | 0.96             | -                |
 | model_agreement, gate_bench, gate_reset, flow rows | | not built | | | |
 
-The drawn core, extracted, from the same run:
+The drawn core, extracted, from run H of `.ci/run` (commit 35a2d98,
+2026-12-24, which changed only documents and the pending list after run
+G); both runs ended SIGNOFF PASS for the core:
 
 | Row       | Limit    | tt           | ss_cold      | ff_hot       |
 |-----------|----------|--------------|--------------|--------------|
@@ -71,22 +82,24 @@ The drawn core, extracted, from the same run:
 DRC found no violation and LVS matched the layout with its schematic. The
 cell covers 99,621 um2 (doc/core_layout.rst).
 
-Rows of the project's own, from the same run:
+Rows of the project's own, from run G, with first_period from the
+same wakeup runs as above (the extreme pairs, then EN at the end of a 1 us
+and of a 0.2 us ramp at the corner's trimmed codes):
 
 | Row               | Limit            | tt              | ss_cold         | ff_hot          |
 |-------------------|------------------|-----------------|-----------------|-----------------|
-| trim_start        | -0.02 to 0.02 %  | -0.0204 (missed)| -0.036 (missed) | -0.0023         |
+| trim_start        | -0.02 to 0.02 %  | -0.0196         | -0.0365 (missed)| -0.0018         |
 | ring_slope        | -5 to +5 %       | 2.13            | -               | -               |
 | ring_leakage      | at most 2 %      | 0.07            | 0.01            | 0.48            |
 | ring_mim_share    | at least 85 %    | 68.0 (missed)   | 71.9 (missed)   | 63.8 (missed)   |
 | ring_hold         | at most 50 mV    | 48.1            | 36.2            | 62.7 (missed)   |
 | ring_restart      | at most 2 us     | 1.30            | 1.75            | 1.01            |
 | late_edges        | 0                | 0               | 0               | 0               |
-| first_period      | -3 to +3 %       | -0.15 to 2.95   | 0.41 to 2.77    | -2.07 to 1.06   |
+| first_period      | -3 to +3 %       | -0.17 to 2.94; 0.86, 1.13 | 0.40 to 2.76; 3.05, 3.17 (missed) | -2.09 to 1.04; -0.29, -0.05 |
 | dip_reset_release | 1.25 to 1.55 V   | 1.418           | 1.432           | 1.393           |
 | dip_reset_rearm   | at least 1       | 1               | 1               | 1               |
 | dip_runts         | 0                | 0               | 0               | 0               |
-| dip_recovery      | at most 10 us    | 5.75            | 8.09            | 3.88            |
+| dip_recovery      | at most 10 us    | 5.11            | 6.39            | 3.71            |
 
 The trim bench found TRIM 17 and FREQ 34 at tt, TRIM 30 and FREQ 63 at
 ss_cold and TRIM 7 and FREQ 0 at ff_hot. The planted faults were caught:
@@ -97,13 +110,15 @@ open in the layout script) by LVS of the core.
 The extracted core runs the ring 10 to 11% slower than its schematic, so
 the summing diode and the detector were narrowed to bring tt back near
 FREQ 32 (Digwake design failures, section 26). On the extracted core the
-settled trim point reads short of the ramp point at tt and ss_cold
-(section 27), the held ring node drifts on leakage at ff_hot because RUN
+settled trim point reads short of the ramp point at ss_cold (section 27), the held ring node drifts on leakage at ff_hot because RUN
 stops IOSC as well (section 28), and the MIM share falls further with the
 drawn wiring. A first attempt at the corners' own trim, a TRIM that steers
 equal 27 C units between the PTAT and CTAT outputs, trimmed ff_hot into the
 row on the schematic core but left ss_cold 4.4% short, and was not taken
-(section 29).
+(section 29). The PTAT start-up's kick node and the regulator's OTA
+mirror are held at VDD while RUN is low, so that EN may rise as soon as a
+fast supply ramp ends (section 31); with EN at the end of the ramp the
+first released period at ss_cold still reads 3.05 and 3.17% long.
 
 Outside the sign-off, and on the schematic core, `make seeds` trimmed the
 macro at tt for 20 mismatch seeds that the sign-off does not use, on the
@@ -162,7 +177,7 @@ logic.
 | VDD       | supply    | 1.62 to 1.98 V      | every block, and the rail through the pass device |
 | VSS       | ground    | 0 V                 |                                                |
 | VREF      | input     | 0.5 V               | regulator reference, present before EN         |
-| EN        | input     | VDD logic           | high runs the clock, low powers down           |
+| EN        | input     | VDD logic           | high runs the clock, low powers down; may rise as soon as VDD is within 1.62 to 1.98 V |
 | TRIM[4:0] | input     | VDD logic           | PTAT resistor segments                         |
 | FREQ[5:0] | input     | VDD logic           | frequency DAC                                  |
 | CLK       | output    | VDD logic           | released clock, low while powered down         |
@@ -191,13 +206,16 @@ not committed.
 
 ## 6 Run time
 
-Run F of `.ci/run` (commit a79b3f3, clean clone, empty HOME, 2026-12-23,
-nothing else running) ended SIGNOFF PASS for the core and SIGNOFF OPEN for
-the macro, with exit status 0 and the same figures as run E. It took 32.4
-minutes of wall time on 8 cores and 3.63 CPU-hours of user and system time
-(/usr/bin/time), over the 3 CPU-hour budget. Run E took 34.9 minutes and
-3.96 CPU-hours for the same simulations. The benches' own times in run F
-add up as follows, from the first and last file that each run wrote:
+Run G of `.ci/run` (commit 77370af, clean clone, empty HOME, 2026-12-24,
+nothing else running) ended SIGNOFF PASS for the core and SIGNOFF FAIL for
+the macro, with exit status 1, because mismatch sample 3 of the trim bench
+hung until its 60 minute time-out. It took 64.5 minutes of wall time on 8
+cores and 3.98 CPU-hours of user and system time (/usr/bin/time), about
+one of them in the hung sample, over the 3 CPU-hour budget. Its benches
+were not timed one by one. Run F (commit a79b3f3, 2026-12-23), before the
+wakeup bench had its two ramp-end runs, took 32.4 minutes and 3.63
+CPU-hours. The benches' own times in run F add up as follows, from the
+first and last file that each run wrote:
 
 | Bench       | Runs                              | Seconds |
 |-------------|-----------------------------------|---------|
