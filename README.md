@@ -212,7 +212,10 @@ the macro, with exit status 1, because mismatch sample 3 of the trim bench
 hung until its 60 minute time-out. It took 64.5 minutes of wall time on 8
 cores and 3.98 CPU-hours of user and system time (/usr/bin/time), about
 one of them in the hung sample, over the 3 CPU-hour budget. Its benches
-were not timed one by one. Run F (commit a79b3f3, 2026-12-23), before the
+were not timed one by one. Run H (commit 35a2d98, the pending list
+updated, same conditions) hung on the same sample and ended SIGNOFF
+OPEN for the macro with exit status 0, in 66.8 minutes and 3.56
+CPU-hours. Run F (commit a79b3f3, 2026-12-23), before the
 wakeup bench had its two ramp-end runs, took 32.4 minutes and 3.63
 CPU-hours. The benches' own times in run F add up as follows, from the
 first and last file that each run wrote:
