@@ -31,7 +31,8 @@ set runs {
     ramp_200n trimmed  0.2e-6  {{0.2e-6 20e-6}}                                  0
 }
 
-# TRIM and FREQ that the trim bench found at each corner in sign-off run F.
+# TRIM and FREQ that the trim bench found at each corner in sign-off runs F
+# and G.
 # They follow the trim, so a change to the circuit that moves a corner's
 # codes is carried here by hand.
 set trimmed {

@@ -300,7 +300,8 @@ C {lab_pin.sym} 3080 -380 0 1 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3040 -380 0 0 {name=l179 sig_type=std_logic lab=RUN}
 N 3080 -350 3080 -300 {}
 N 2960 -300 3080 -300 {}
-T {kick precharge} 3100 -360 0 0 0.2 0.2 {}
+T {kick precharge; W=1 L=0.5: a plain switch,} 3100 -360 0 0 0.2 0.2 {}
+T {fast on kick's few fF, off while RUN is high} 3100 -340 0 0 0.2 0.2 {}
 N 2920 -200 2900 -200 {}
 N 2900 -200 2900 -40 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -200 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -131,7 +131,7 @@ C {lab_pin.sym} -140 -400 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -180 -400 0 0 {name=l67 sig_type=std_logic lab=RUN}
 N -140 -370 -140 -360 {lab=MIRR}
 N -140 -360 0 -360 {lab=MIRR}
-T {holds the OTA mirror at VDD\nwhile RUN is low, so the OTA\nturns the pass device on\nas soon as EN rises} -420 -340 0 0 0.25 0.25 {}
+T {MOFFM holds the OTA mirror at\nVDD while RUN is low, so the OTA\nturns the pass device on as\nsoon as EN rises; W=1 L=0.5 as\nMOFFP, a switch off while RUN\nis high} -420 -340 0 0 0.25 0.25 {}
 C {lab_pin.sym} 580 -640 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 -640 0 0 {name=l27 sig_type=std_logic lab=RUN}
 T {pass off while\nRUN is low} 480 -760 0 0 0.25 0.25 {}
